@@ -1,0 +1,285 @@
+decide: decision time of comparators 0 and 63 at 5 mV above their own trip points
+* ------------------------------------------------------------------------------
+* decide.sp  array decision time, energy and trip bisection
+* ------------------------------------------------------------------------------
+.include ../spice/venrank_array.sp
+
+* ==============================================================================
+* array
+* ==============================================================================
+* The array comes first so that its mismatch draws match those of the other decks.
+* The supply net is vpwr because ngspice replaces a net named like the parameter
+* vdd with the parameter's text on an instance line this long. The nominal
+* comparators (c = 4k) are enabled from vpwr and the other 49 from enrest.
+xarray inp
++ t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
++ t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43
++ t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55
++ t56 t57 t58 t59 t60 t61 t62 t63 t64 t65 t66 t67
++ t68 t69 t70 t71
++ clkc
++ enrest enrest enrest enrest vpwr enrest enrest enrest vpwr enrest enrest enrest
++ vpwr enrest enrest enrest vpwr enrest enrest enrest vpwr enrest enrest enrest
++ vpwr enrest enrest enrest vpwr enrest enrest enrest vpwr enrest enrest enrest
++ vpwr enrest enrest enrest vpwr enrest enrest enrest vpwr enrest enrest enrest
++ vpwr enrest enrest enrest vpwr enrest enrest enrest vpwr enrest enrest enrest
++ vpwr enrest enrest enrest
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11
++ q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23
++ q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35
++ q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47
++ q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59
++ q60 q61 q62 q63
++ varr 0 venrank_array
+
+* capture flop inputs
+cq0  q0  0 2f
+cq1  q1  0 2f
+cq2  q2  0 2f
+cq3  q3  0 2f
+cq4  q4  0 2f
+cq5  q5  0 2f
+cq6  q6  0 2f
+cq7  q7  0 2f
+cq8  q8  0 2f
+cq9  q9  0 2f
+cq10 q10 0 2f
+cq11 q11 0 2f
+cq12 q12 0 2f
+cq13 q13 0 2f
+cq14 q14 0 2f
+cq15 q15 0 2f
+cq16 q16 0 2f
+cq17 q17 0 2f
+cq18 q18 0 2f
+cq19 q19 0 2f
+cq20 q20 0 2f
+cq21 q21 0 2f
+cq22 q22 0 2f
+cq23 q23 0 2f
+cq24 q24 0 2f
+cq25 q25 0 2f
+cq26 q26 0 2f
+cq27 q27 0 2f
+cq28 q28 0 2f
+cq29 q29 0 2f
+cq30 q30 0 2f
+cq31 q31 0 2f
+cq32 q32 0 2f
+cq33 q33 0 2f
+cq34 q34 0 2f
+cq35 q35 0 2f
+cq36 q36 0 2f
+cq37 q37 0 2f
+cq38 q38 0 2f
+cq39 q39 0 2f
+cq40 q40 0 2f
+cq41 q41 0 2f
+cq42 q42 0 2f
+cq43 q43 0 2f
+cq44 q44 0 2f
+cq45 q45 0 2f
+cq46 q46 0 2f
+cq47 q47 0 2f
+cq48 q48 0 2f
+cq49 q49 0 2f
+cq50 q50 0 2f
+cq51 q51 0 2f
+cq52 q52 0 2f
+cq53 q53 0 2f
+cq54 q54 0 2f
+cq55 q55 0 2f
+cq56 q56 0 2f
+cq57 q57 0 2f
+cq58 q58 0 2f
+cq59 q59 0 2f
+cq60 q60 0 2f
+cq61 q61 0 2f
+cq62 q62 0 2f
+cq63 q63 0 2f
+
+* ==============================================================================
+* ladder, clock and supplies
+* ==============================================================================
+xladder refhi reflo
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11
++ t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23
++ t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35
++ t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
++ t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59
++ t60 t61 t62 t63 t64 t65 t66 t67 t68 t69 t70 t71
++ t72 t73 t74 t75 t76 t77 t78 t79 t80
++ 0 venrank_ladder
+vrefhi  refhi_s 0 {vrefhi}
+rrefhi  refhi_s refhi 5
+vreflo  reflo_s 0 {vreflo}
+rreflo  reflo_s reflo 5
+
+xclkbuf clk stb clks clkc vpwr 0 venrank_clkbuf
+cwclkc  clkc 0 8f
+vclk    clk_s 0 pulse(0 {vdd} 0.5n 50p 50p 2.45n 5n)
+rclk    clk_s clk 50
+vstb    stb 0 {vdd}
+
+vpwr    vpwr 0 {vdd}
+varr    varr 0 {vdd}
+venrest enrest 0 {vdd}
+
+* sampler clock input
+xsampn  clksb clks 0    0    sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsampp  clksb clks vpwr vpwr sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwclks  clks 0 10f
+
+* ==============================================================================
+* input
+* ==============================================================================
+* Cycle 0 tests comparator 0 at level0 and cycle 1 tests comparator 63 at
+* level63. The level changes 1 ns after the CLK fall, while the array resets.
+vlevel0  level0  0 dc 0.74
+vlevel63 level63 0 dc 1.055
+vselect  select  0 pulse(0 1 4n 50p 50p 4.95n 10n)
+binput   inps    0 v = v(level0) + (v(level63) - v(level0))*v(select)
+rinput   inps    inp 50
+* hold capacitor, 3 pF
+xhold    inp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=49.6
+
+* both latches start low, so each Q has a rising edge to time
+.ic v(xarray.xl0.mem)=0 v(xarray.xl63.mem)=0
+
+* ==============================================================================
+* bisection and timing
+* ==============================================================================
+* Each step runs the two cycles from the reset state and reads Q0 and Q63 at
+* the CLK falls (3 ns and 8 ns), where the logic captures them.
+.control
+save clk clks clkc q0 q63 vpwr xarray.op0 xarray.op63 xarray.xc0.clk xarray.xc31.clk xarray.xc63.clk varr#branch
+
+let steps  = 12
+let lo     = vector(2)
+let hi     = vector(2)
+let lo[0]  = 0.59
+let hi[0]  = 0.89
+let lo[1]  = 0.905
+let hi[1]  = 1.205
+let lo_start = lo
+let hi_start = hi
+let unresolved = 0
+
+* figures live in the constants plot, which destroy leaves alone
+let trip0_mv     = 0
+let trip63_mv    = 0
+let t_low_ns     = 0
+let t_high_ns    = 0
+let tq_low_ns    = 0
+let tq_high_ns   = 0
+let energy_fj    = 0
+let energy_15_fj = 0
+let skew_ps      = 0
+let clkc_delay_ps = 0
+let clks_delay_ps = 0
+
+let step = 0
+while step < steps
+  let mid = (lo + hi)/2
+  let level = mid[0]
+  alter vlevel0 dc = $&level
+  let level = mid[1]
+  alter vlevel63 dc = $&level
+  tran 50p 8n
+
+  let rail = v(vpwr)[0]
+  meas tran q0read  find v(q0)  at=3n
+  meas tran q63read find v(q63) at=8n
+  let reads = vector(2)
+  let reads[0] = q0read
+  let reads[1] = q63read
+  let c = 0
+  while c < 2
+    if reads[c] > 0.8*rail
+      let hi[c] = mid[c]
+    else
+      if reads[c] < 0.2*rail
+        let lo[c] = mid[c]
+      else
+        let lo[c] = mid[c]
+        let hi[c] = mid[c]
+        let unresolved[0] = unresolved + 1
+      end
+    end
+    let c = c + 1
+  end
+  destroy all
+  let step = step + 1
+end
+
+let stuck = 2*mean((hi ge hi_start) + (lo le lo_start))
+if stuck > 0
+  echo "error: a bisection bound never moved, so a trip lies outside its bracket"
+  quit 1
+end
+echo "unresolved test decisions: $&unresolved"
+
+* timing at 5 mV above each trip
+let trip = (lo + hi)/2
+let level = trip[0] + 0.005
+alter vlevel0 dc = $&level
+let level = trip[1] + 0.005
+alter vlevel63 dc = $&level
+tran 50p 8n
+
+let rail = v(vpwr)[0]
+let half = rail/2
+meas tran tlow   trig v(clkc) val=$&half rise=1 targ v(xarray.op0)  val=$&half rise=1
+meas tran thigh  trig v(clkc) val=$&half rise=2 targ v(xarray.op63) val=$&half td=5n rise=1
+meas tran tqlow  trig v(clkc) val=$&half rise=1 targ v(q0)  val=$&half rise=1
+meas tran tqhigh trig v(clkc) val=$&half rise=2 targ v(q63) val=$&half td=5n rise=1
+meas tran tclkc trig v(clk) val=$&half rise=1 targ v(clkc) val=$&half rise=1
+meas tran tclks trig v(clk) val=$&half rise=1 targ v(clks) val=$&half rise=1
+meas tran strobe0  when v(xarray.xc0.clk)=$&half rise=1
+meas tran strobe31 when v(xarray.xc31.clk)=$&half rise=1
+meas tran strobe63 when v(xarray.xc63.clk)=$&half rise=1
+let t_low_ns[0]   = 1e9*tlow
+let t_high_ns[0]  = 1e9*thigh
+let tq_low_ns[0]  = 1e9*tqlow
+let tq_high_ns[0] = 1e9*tqhigh
+let strobes = vector(3)
+let strobes[0] = strobe0
+let strobes[1] = strobe31
+let strobes[2] = strobe63
+let clkc_delay_ps[0] = 1e12*tclkc
+let clks_delay_ps[0] = 1e12*tclks
+let skew_ps[0] = 1e12*(vecmax(strobes) - vecmin(strobes))
+destroy all
+
+* energy over the second of two cycles at a steady 0.90 V input, so that no Q
+* changes, with all 64 and then with the 15 nominal comparators enabled
+alter vlevel0 dc = 0.90
+alter vlevel63 dc = 0.90
+tran 50p 10.5n
+let rail = v(vpwr)[0]
+meas tran charge64 integ i(varr) from=5.5n to=10.5n
+let energy_fj[0] = -1e15*charge64*rail/64
+destroy all
+
+alter venrest dc = 0
+tran 50p 10.5n
+let rail = v(vpwr)[0]
+meas tran charge15 integ i(varr) from=5.5n to=10.5n
+let energy_15_fj[0] = -1e15*charge15*rail/15
+let trip0_mv[0]     = 1000*trip[0]
+let trip63_mv[0]    = 1000*trip[1]
+echo "trip0_mv = $&trip0_mv"
+echo "trip63_mv = $&trip63_mv"
+echo "t_low_ns = $&t_low_ns"
+echo "t_high_ns = $&t_high_ns"
+echo "tq_low_ns = $&tq_low_ns"
+echo "tq_high_ns = $&tq_high_ns"
+echo "skew_ps = $&skew_ps"
+echo "clkc_delay_ps = $&clkc_delay_ps"
+echo "clks_delay_ps = $&clks_delay_ps"
+echo "energy_fj = $&energy_fj"
+echo "energy_15_fj = $&energy_15_fj"
+rusage
+.endc
+.end

@@ -1,0 +1,121 @@
+=======================
+venrank design review
+=======================
+
+1 Method
+========
+
+The plan was read by reviewers who had no part in it and were given only the
+requirements and the plan. Each worked concrete cases through it by hand and reported
+only faults that could be shown with a failing case. A second reading of the plan raised
+two more cases (S1 and S2). After the first-cut circuits existed, one more reviewer read
+the requirements and the first-cut design for limits, errors and mode changes (N1 onward).
+Findings R1 to R12 carry the identifiers of the plan's own review.
+
+2 Findings
+==========
+
+The table gives each finding, its failing case, its severity, the fix or the reason for
+none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - A 64-input count between the CLK fall and the next rise has 2.5 ns and needs about
+       ten full-adder levels, so setup slack fails by about 5 ns at the slow corner.
+     - serious
+     - Normal mode selects the 15 kept outputs by stored 6-bit indices, captures them on
+       the next rise and counts them in two stages. DOUT comes on the third rise after the
+       strobe.
+     - ``full`` bench reads DOUT with that latency. Flow slack is not built yet (pending).
+   * - R2
+     - 157 flops clocked in normal mode draw about 1.4 mW plus 0.7 mW of clock tree, and
+       ``full.power_mw`` cannot see logic run in d_cosim.
+     - serious
+     - Registers used only by calibration or the dump are enabled only then, so the flow
+       can gate their clocks. The flow's logic power is not built yet.
+     - ``full.power_mw`` for the analog part. ``logic_power_mw`` is pending.
+   * - R3
+     - The trips bench as first planned is about 1200 strobed cycles, 20 to 200 minutes a
+       run.
+     - serious
+     - One transient, STB low through the dump, and a bench-side controller that makes one
+       test a cycle.
+     - ``trips`` bench. CPU seconds a cycle are recorded in the simulation cost note.
+   * - R4
+     - With 3 pF of hold capacitance and a slow DAC path, VS lags the staircase by 2.8 mV
+       and the first recorded code starts from VIN.
+     - serious
+     - DAC path tau of 1.5 ns or less, 800 ohm ladder, three dwell cycles on code 0.
+     - ``dac_lag`` bench at slow_cold. The ``full`` bench releases reset with VIN at 1.06 V.
+   * - R5
+     - Reference sources of 50 ohm squeeze the ladder by 11.8 mV, so the nominal tap
+       formula misplaces trips by up to 1.58 steps.
+     - serious
+     - Taps come from the pin voltages of the same run. Bench references come through
+       5 ohm.
+     - ``ladder`` bench at every corner. ``tests/test_meas.py`` converts a compressed ladder.
+   * - R6
+     - At 40 mV offset sigma ENOB of 3.5 bits is reached in only 93 to 96% of instances.
+     - moderate
+     - Offset sigma is targeted at 35 mV or less and measured at every corner.
+     - ``cmp_offset`` bench. The model bench is not built yet (pending).
+   * - R7
+     - Capture margins quoted from the CLK rise ignore the 150 ps strobe delay.
+     - minor
+     - Margins are quoted from the strobe.
+     - ``full250`` at slow_cold.
+   * - R8
+     - A transmission gate passing 0.9 V at slow_cold may barely conduct.
+     - serious until shown
+     - The sampler and decoder gates are sized to conduct over 0.70 to 1.10 V at
+       slow_cold.
+     - ``switch_ron`` bench at slow_cold.
+   * - R9
+     - TEST changed outside reset release enables all 64 comparators in normal mode or
+       applies a partial selection.
+     - moderate
+     - TEST is latched at reset release. Dropping it applies the selection only after the
+       dump, and every other change is ignored until the next reset.
+     - Logic testbench cases for TEST changes at code 40 and after CAL_DONE.
+   * - R10
+     - A trip beyond the DAC range, dumped as 127 and taken as a number, gives an
+       uncalibrated DNL of +14.6 LSB.
+     - minor
+     - Codes 0 and 127 are judged one-sided and reported as beyond the range. Nominal trips
+       are sorted before the uncalibrated DNL.
+     - ``tests/test_meas.py`` with codes 0, 127 and a crossed pair.
+   * - R11
+     - The trip error was undefined, and from tap n alone an ideal comparator is 0 to 1
+       step off.
+     - serious
+     - The error is measured from tap n less half a step, with 0 and 127 one-sided.
+     - ``tests/test_meas.py`` known answers (0.48 step, one code late fails).
+   * - R12
+     - Borrowing only from a neighbouring window leaves code 14 1.5 mV wide when W_15 is
+       empty.
+     - moderate
+     - After the sweep an empty window takes the nearest unused comparator from anywhere.
+     - Logic testbench cases with planted trip sets.
+   * - S1
+     - Trips captured on the CLK fall and used by rise-clocked logic had been granted a
+       full cycle. In silicon the rise flops would capture unsettled data half a cycle
+       later, while benches without gate delays pass.
+     - serious
+     - The 64 captured bits are registered again on the next rise with no logic between,
+       and the trip logic follows that register. No multicycle exception is used.
+     - RTL structure. Flow slack with no exception is pending.
+   * - S2
+     - The 15 mV limit on a spare leaves a code without a comparator when the nearest trip
+       is 17.5 mV away, so DOUT never reaches 15.
+     - serious
+     - The limit is removed. An empty window always takes the nearest unused comparator
+       with a valid trip code and still raises CAL_FLAG.
+     - Logic testbench case with no trip in W_8 and trips at codes 44 and 45.
