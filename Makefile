@@ -10,7 +10,7 @@ RTL     := rtl/venrank_logic.sv rtl/venrank_cosim.sv
 VVP     := build/rtl/venrank_cosim.vvp build/rtl/trips_search.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl full test check clean
+.PHONY: all rtl full full250 trips test check clean
 
 # whole circuit at typical
 all: full
@@ -27,6 +27,13 @@ build/rtl/trips_search.vvp: benches/trips_search.sv
 
 full: rtl
 	$(SIGNOFF) sim signoff/venrank.toml full --corner $(CORNER) --out build/work/full -j $(JOBS)
+
+# whole-circuit benches too long for CI
+full250: rtl
+	$(SIGNOFF) sim benches/long.toml full250 --corner slow_cold --out build/work/full250 -j $(JOBS)
+
+trips: rtl
+	$(SIGNOFF) sim benches/long.toml trips --corner $(CORNER) --out build/work/trips -j $(JOBS)
 
 # what CI runs
 test: rtl

@@ -7,35 +7,12 @@ cmp_kick: kickback of the array onto a held input
 * ==============================================================================
 * arrays
 * ==============================================================================
-* Array a has its input held by an ideal source, whose current gives the charge.
 * Arrays b and c float their input on a 3 pF hold capacitor, with all 64 and with
 * the 15 nominal comparators (c = 4k) enabled. Each has its own ladder and clock
 * buffer. The supply net is vpwr because ngspice replaces a net named like the
 * parameter vdd with the parameter's text on an instance line this long. Q lines
 * carry the array's own wire estimate only, since their load does not change
 * the kickback.
-xarraya inpa
-+ t8a t9a t10a t11a t12a t13a t14a t15a t16a t17a t18a t19a
-+ t20a t21a t22a t23a t24a t25a t26a t27a t28a t29a t30a t31a
-+ t32a t33a t34a t35a t36a t37a t38a t39a t40a t41a t42a t43a
-+ t44a t45a t46a t47a t48a t49a t50a t51a t52a t53a t54a t55a
-+ t56a t57a t58a t59a t60a t61a t62a t63a t64a t65a t66a t67a
-+ t68a t69a t70a t71a
-+ clkca
-+ vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
-+ vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
-+ vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
-+ vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
-+ vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr vpwr
-+ vpwr vpwr vpwr vpwr
-+ q0a q1a q2a q3a q4a q5a q6a q7a q8a q9a q10a q11a
-+ q12a q13a q14a q15a q16a q17a q18a q19a q20a q21a q22a q23a
-+ q24a q25a q26a q27a q28a q29a q30a q31a q32a q33a q34a q35a
-+ q36a q37a q38a q39a q40a q41a q42a q43a q44a q45a q46a q47a
-+ q48a q49a q50a q51a q52a q53a q54a q55a q56a q57a q58a q59a
-+ q60a q61a q62a q63a
-+ vpwr 0 venrank_array
-
 xarrayb inpb
 + t8b t9b t10b t11b t12b t13b t14b t15b t16b t17b t18b t19b
 + t20b t21b t22b t23b t24b t25b t26b t27b t28b t29b t30b t31b
@@ -83,7 +60,6 @@ xarrayc inpc
 * ==============================================================================
 * held inputs
 * ==============================================================================
-vhold  inpa 0 dc 0.9
 xholdb inpb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=49.6
 xholdc inpc 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=49.6
 * 1 Gohm sets each floating input at the operating point and moves under
@@ -91,27 +67,14 @@ xholdc inpc 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=49.6
 vlevel level 0 dc 0.9
 rlevelb level inpb 1e9
 rlevelc level inpc 1e9
+* 20 fC calibration charge before the first strobe gives the capacitance of the
+* held node b, so the kickback charge follows from its voltage step. The
+* current of an ideal source holding the input proved too spiky to integrate.
+ical    0 inpb pulse(0 100u 0.1n 10p 10p 190p 1)
 
 * ==============================================================================
 * ladders, clock and supply
 * ==============================================================================
-xladdera refhia refloa
-+ t0a t1a t2a t3a t4a t5a t6a t7a t8a t9a t10a t11a
-+ t12a t13a t14a t15a t16a t17a t18a t19a t20a t21a t22a t23a
-+ t24a t25a t26a t27a t28a t29a t30a t31a t32a t33a t34a t35a
-+ t36a t37a t38a t39a t40a t41a t42a t43a t44a t45a t46a t47a
-+ t48a t49a t50a t51a t52a t53a t54a t55a t56a t57a t58a t59a
-+ t60a t61a t62a t63a t64a t65a t66a t67a t68a t69a t70a t71a
-+ t72a t73a t74a t75a t76a t77a t78a t79a t80a
-+ 0 venrank_ladder
-vrefhia  refhia_s 0 {vrefhi}
-rrefhia  refhia_s refhia 5
-vrefloa  refloa_s 0 {vreflo}
-rrefloa  refloa_s refloa 5
-xclkbufa clk stb clksa clkca vpwr 0 venrank_clkbuf
-cwclkca  clkca 0 8f
-cwclksa  clksa 0 15f
-
 xladderb refhib reflob
 + t0b t1b t2b t3b t4b t5b t6b t7b t8b t9b t10b t11b
 + t12b t13b t14b t15b t16b t17b t18b t19b t20b t21b t22b t23b
@@ -158,26 +121,27 @@ vpwr  vpwr 0 {vdd}
 * and shifts are taken over that phase, the one the sampler leaves floating.
 * Measures print to /dev/null so that only the figures below are printed.
 .control
-save inpb inpc vhold#branch
+save inpb inpc
 
 let kick_fc        = 0
 let vs_shift_64_mv = 0
 let vs_shift_15_mv = 0
 
 foreach level 0.74 0.90 1.06
-  alter vhold dc = $level
   alter vlevel dc = $level
   tran 50p 3.1n
 
-  meas tran charge integ i(vhold) from=0.5n to=3n > /dev/null
+  meas tran b_zero  find v(inpb) at=0.05n > /dev/null
   meas tran b_start find v(inpb) at=0.5n > /dev/null
   meas tran b_end   find v(inpb) at=3n > /dev/null
   meas tran c_start find v(inpc) at=0.5n > /dev/null
   meas tran c_end   find v(inpc) at=3n > /dev/null
-  let per_comparator = 1e15*charge/64
+  let hold_f  = 20e-15/(b_start - b_zero)
   let shift64 = 1000*(b_end - b_start)
   let shift15 = 1000*(c_end - c_start)
-  echo "at $level V: $&per_comparator fC a comparator, held input moves $&shift64 mV with 64 and $&shift15 mV with 15 enabled"
+  let per_comparator = 1e15*hold_f*(b_end - b_start)/64
+  let hold_pf = 1e12*hold_f
+  echo "at $level V: hold node $&hold_pf pF, $&per_comparator fC a comparator, held input moves $&shift64 mV with 64 and $&shift15 mV with 15 enabled"
 
   if abs(per_comparator) > kick_fc
     let kick_fc[0] = abs(per_comparator)
@@ -191,10 +155,10 @@ foreach level 0.74 0.90 1.06
   destroy all
 end
 
-* largest magnitudes over the three levels (positive charge raises the input)
+* largest magnitudes over the three levels (a negative charge lowers the input)
 echo "kick_fc = $&kick_fc"
 echo "vs_shift_64_mv = $&vs_shift_64_mv"
 echo "vs_shift_15_mv = $&vs_shift_15_mv"
-rusage all
+rusage
 .endc
 .end

@@ -68,8 +68,11 @@ xsampp  clksb clks vpwr vpwr sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 
 cwclks  clks 0 10f
 
 * ==============================================================================
-* inputs through 50 ohm
+* inputs
 * ==============================================================================
+* Each input is its 1/64 share of the held node: 3.2 kohm (64 x 50 ohm) and a
+* 47 fF kit capacitor (3 pF / 64). A stiffer input would leave the tap side
+* alone to absorb the kickback during the decision and bias the offsets.
 vin0  inps0  0 dc 0.9
 vin1  inps1  0 dc 0.9
 vin2  inps2  0 dc 0.9
@@ -134,70 +137,134 @@ vin60 inps60 0 dc 0.9
 vin61 inps61 0 dc 0.9
 vin62 inps62 0 dc 0.9
 vin63 inps63 0 dc 0.9
-rin0  inps0  inp0  50
-rin1  inps1  inp1  50
-rin2  inps2  inp2  50
-rin3  inps3  inp3  50
-rin4  inps4  inp4  50
-rin5  inps5  inp5  50
-rin6  inps6  inp6  50
-rin7  inps7  inp7  50
-rin8  inps8  inp8  50
-rin9  inps9  inp9  50
-rin10 inps10 inp10 50
-rin11 inps11 inp11 50
-rin12 inps12 inp12 50
-rin13 inps13 inp13 50
-rin14 inps14 inp14 50
-rin15 inps15 inp15 50
-rin16 inps16 inp16 50
-rin17 inps17 inp17 50
-rin18 inps18 inp18 50
-rin19 inps19 inp19 50
-rin20 inps20 inp20 50
-rin21 inps21 inp21 50
-rin22 inps22 inp22 50
-rin23 inps23 inp23 50
-rin24 inps24 inp24 50
-rin25 inps25 inp25 50
-rin26 inps26 inp26 50
-rin27 inps27 inp27 50
-rin28 inps28 inp28 50
-rin29 inps29 inp29 50
-rin30 inps30 inp30 50
-rin31 inps31 inp31 50
-rin32 inps32 inp32 50
-rin33 inps33 inp33 50
-rin34 inps34 inp34 50
-rin35 inps35 inp35 50
-rin36 inps36 inp36 50
-rin37 inps37 inp37 50
-rin38 inps38 inp38 50
-rin39 inps39 inp39 50
-rin40 inps40 inp40 50
-rin41 inps41 inp41 50
-rin42 inps42 inp42 50
-rin43 inps43 inp43 50
-rin44 inps44 inp44 50
-rin45 inps45 inp45 50
-rin46 inps46 inp46 50
-rin47 inps47 inp47 50
-rin48 inps48 inp48 50
-rin49 inps49 inp49 50
-rin50 inps50 inp50 50
-rin51 inps51 inp51 50
-rin52 inps52 inp52 50
-rin53 inps53 inp53 50
-rin54 inps54 inp54 50
-rin55 inps55 inp55 50
-rin56 inps56 inp56 50
-rin57 inps57 inp57 50
-rin58 inps58 inp58 50
-rin59 inps59 inp59 50
-rin60 inps60 inp60 50
-rin61 inps61 inp61 50
-rin62 inps62 inp62 50
-rin63 inps63 inp63 50
+rin0  inps0  inp0  3.2k
+rin1  inps1  inp1  3.2k
+rin2  inps2  inp2  3.2k
+rin3  inps3  inp3  3.2k
+rin4  inps4  inp4  3.2k
+rin5  inps5  inp5  3.2k
+rin6  inps6  inp6  3.2k
+rin7  inps7  inp7  3.2k
+rin8  inps8  inp8  3.2k
+rin9  inps9  inp9  3.2k
+rin10 inps10 inp10 3.2k
+rin11 inps11 inp11 3.2k
+rin12 inps12 inp12 3.2k
+rin13 inps13 inp13 3.2k
+rin14 inps14 inp14 3.2k
+rin15 inps15 inp15 3.2k
+rin16 inps16 inp16 3.2k
+rin17 inps17 inp17 3.2k
+rin18 inps18 inp18 3.2k
+rin19 inps19 inp19 3.2k
+rin20 inps20 inp20 3.2k
+rin21 inps21 inp21 3.2k
+rin22 inps22 inp22 3.2k
+rin23 inps23 inp23 3.2k
+rin24 inps24 inp24 3.2k
+rin25 inps25 inp25 3.2k
+rin26 inps26 inp26 3.2k
+rin27 inps27 inp27 3.2k
+rin28 inps28 inp28 3.2k
+rin29 inps29 inp29 3.2k
+rin30 inps30 inp30 3.2k
+rin31 inps31 inp31 3.2k
+rin32 inps32 inp32 3.2k
+rin33 inps33 inp33 3.2k
+rin34 inps34 inp34 3.2k
+rin35 inps35 inp35 3.2k
+rin36 inps36 inp36 3.2k
+rin37 inps37 inp37 3.2k
+rin38 inps38 inp38 3.2k
+rin39 inps39 inp39 3.2k
+rin40 inps40 inp40 3.2k
+rin41 inps41 inp41 3.2k
+rin42 inps42 inp42 3.2k
+rin43 inps43 inp43 3.2k
+rin44 inps44 inp44 3.2k
+rin45 inps45 inp45 3.2k
+rin46 inps46 inp46 3.2k
+rin47 inps47 inp47 3.2k
+rin48 inps48 inp48 3.2k
+rin49 inps49 inp49 3.2k
+rin50 inps50 inp50 3.2k
+rin51 inps51 inp51 3.2k
+rin52 inps52 inp52 3.2k
+rin53 inps53 inp53 3.2k
+rin54 inps54 inp54 3.2k
+rin55 inps55 inp55 3.2k
+rin56 inps56 inp56 3.2k
+rin57 inps57 inp57 3.2k
+rin58 inps58 inp58 3.2k
+rin59 inps59 inp59 3.2k
+rin60 inps60 inp60 3.2k
+rin61 inps61 inp61 3.2k
+rin62 inps62 inp62 3.2k
+rin63 inps63 inp63 3.2k
+xhold0  inp0  0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold1  inp1  0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold2  inp2  0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold3  inp3  0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold4  inp4  0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold5  inp5  0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold6  inp6  0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold7  inp7  0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold8  inp8  0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold9  inp9  0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold10 inp10 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold11 inp11 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold12 inp12 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold13 inp13 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold14 inp14 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold15 inp15 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold16 inp16 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold17 inp17 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold18 inp18 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold19 inp19 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold20 inp20 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold21 inp21 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold22 inp22 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold23 inp23 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold24 inp24 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold25 inp25 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold26 inp26 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold27 inp27 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold28 inp28 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold29 inp29 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold30 inp30 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold31 inp31 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold32 inp32 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold33 inp33 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold34 inp34 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold35 inp35 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold36 inp36 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold37 inp37 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold38 inp38 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold39 inp39 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold40 inp40 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold41 inp41 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold42 inp42 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold43 inp43 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold44 inp44 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold45 inp45 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold46 inp46 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold47 inp47 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold48 inp48 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold49 inp49 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold50 inp50 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold51 inp51 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold52 inp52 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold53 inp53 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold54 inp54 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold55 inp55 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold56 inp56 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold57 inp57 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold58 inp58 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold59 inp59 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold60 inp60 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold61 inp61 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold62 inp62 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xhold63 inp63 0 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
 
 * capture flop inputs
 cq0  q0  0 2f
@@ -268,9 +335,12 @@ cq63 q63 0 2f
 * ==============================================================================
 * parallel bisection
 * ==============================================================================
-* Each step is one strobe from the reset state. Q is read at the CLK fall, where
-* the logic captures it. A comparator still between the rails there has its trip
-* within the noise of the test level, so both bounds close on that level.
+* Each step is one 5 ns cycle. The transient pauses at every capture (the CLK
+* fall, 3 ns into the cycle), reads all Q, sets the next input levels and
+* resumes, so one operating point serves the run and each comparator sees the
+* cycle history of normal operation. A comparator still between the rails at
+* the capture has its trip within the noise of the test level, so both bounds
+* close on that level.
 .control
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 save q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
@@ -282,36 +352,46 @@ save t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55
 save t56 t57 t58 t59 t60 t61 t62 t63 t64 t65 t66 t67 t68 t69 t70 t71
 save vpwr
 
-let count    = 64
-let steps    = 12
-let lo       = 0.59 + 0.005*vector(count)
-let hi       = lo + 0.30
-let lo_start = lo
-let hi_start = hi
-let taps     = vector(count)*0
+let count      = 64
+let steps      = 12
+let lo         = 0.59 + 0.005*vector(count)
+let hi         = lo + 0.30
+let lo_start   = lo
+let hi_start   = hi
+let taps       = vector(count)*0
 let unresolved = 0
 
 let step = 0
 while step < steps
-  let mid = (lo + hi)/2
-  let c = 0
-  while c < count
-    let level = mid[c]
-    alter vin$&c dc = level
-    let c = c + 1
-  end
+  let pause = (5*step + 3)*1e-9
+  stop when time = $&pause
+  let step = step + 1
+end
 
-  tran 20p 3n
+let mid = (lo + hi)/2
+let c = 0
+while c < count
+  let level = mid[c]
+  alter vin$&c dc = level
+  let c = c + 1
+end
+let stop_time = 5*steps*1e-9
+tran 20p $&stop_time
 
+let c = 0
+while c < count
+  let tap = 8 + c
+  let taps[c] = v(t$&tap)[0]
+  let c = c + 1
+end
+
+let step = 0
+while step < steps
   let last = length(time) - 1
   let rail = v(vpwr)[last]
   let c = 0
   while c < count
-    let tap = 8 + c
     let q = v(q$&c)[last]
-    if step = 0
-      let taps[c] = v(t$&tap)[0]
-    end
     if q > 0.8*rail
       let hi[c] = mid[c]
     else
@@ -325,7 +405,14 @@ while step < steps
     end
     let c = c + 1
   end
-  destroy all
+  let mid = (lo + hi)/2
+  let c = 0
+  while c < count
+    let level = mid[c]
+    alter vin$&c dc = level
+    let c = c + 1
+  end
+  resume
   let step = step + 1
 end
 
@@ -344,5 +431,6 @@ let mean_mv  = 1000*mean_v
 echo "unresolved test decisions: $&unresolved"
 echo "sigma_mv = $&sigma_mv"
 echo "mean_mv = $&mean_mv"
+rusage
 .endc
 .end

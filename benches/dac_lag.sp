@@ -1,4 +1,7 @@
 dac_lag: held VS against the tap in an ascending calibration sweep
+* ------------------------------------------------------------------------------
+* dac_lag.sp  DAC path lag in a calibration sweep
+* ------------------------------------------------------------------------------
 
 * ==============================================================================
 * supplies, references and clock
@@ -67,31 +70,33 @@ xarray vs
 * code sequence
 * ==============================================================================
 * Code 30 for 3 cycles, then one code a cycle up to 40. Each change comes
-* 350 ps after a CLK rise with 60 ps edges, as from the calibration flops.
+* sel_delay after a CLK rise with 60 ps edges, as from the calibration flops. The
+* default is clock-to-output of flops on the rise, and 2.85 ns models flops on the fall.
+.param sel_delay=0.35n
 vselc0 selc0 0 pwl(0 0)
 vselc1 selc1 0 pwl(0 0)
 vselc2 selc2 0 pwl(0 0)
-vselc3 selc3 0 pwl(0 {vdd} 42.85n {vdd} 42.91n 0)
-vselc4 selc4 0 pwl(0 0 42.85n 0 42.91n {vdd})
+vselc3 selc3 0 pwl(0 {vdd} {42.5n+sel_delay} {vdd} {42.56n+sel_delay} 0)
+vselc4 selc4 0 pwl(0 0 {42.5n+sel_delay} 0 {42.56n+sel_delay} {vdd})
 vselc5 selc5 0 pwl(0 0)
 vselc6 selc6 0 pwl(0 0)
 vselc7 selc7 0 pwl(0 0)
 vselc8 selc8 0 pwl(0 0)
-vself0 self0 0 pwl(0 0 42.85n 0 42.91n {vdd} 47.85n {vdd} 47.91n 0)
-vself1 self1 0 pwl(0 0 47.85n 0 47.91n {vdd} 52.85n {vdd} 52.91n 0)
-vself2 self2 0 pwl(0 0 52.85n 0 52.91n {vdd} 57.85n {vdd} 57.91n 0)
-vself3 self3 0 pwl(0 {vdd} 17.85n {vdd} 17.91n 0 57.85n 0 57.91n {vdd} 62.85n {vdd} 62.91n 0)
-vself4 self4 0 pwl(0 0 17.85n 0 17.91n {vdd} 22.85n {vdd} 22.91n 0 62.85n 0 62.91n {vdd})
-vself5 self5 0 pwl(0 0 22.85n 0 22.91n {vdd} 27.85n {vdd} 27.91n 0)
-vself6 self6 0 pwl(0 0 27.85n 0 27.91n {vdd} 32.85n {vdd} 32.91n 0)
-vself7 self7 0 pwl(0 0 32.85n 0 32.91n {vdd} 37.85n {vdd} 37.91n 0)
-vself8 self8 0 pwl(0 0 37.85n 0 37.91n {vdd} 42.85n {vdd} 42.91n 0)
+vself0 self0 0 pwl(0 0 {42.5n+sel_delay} 0 {42.56n+sel_delay} {vdd} {47.5n+sel_delay} {vdd} {47.56n+sel_delay} 0)
+vself1 self1 0 pwl(0 0 {47.5n+sel_delay} 0 {47.56n+sel_delay} {vdd} {52.5n+sel_delay} {vdd} {52.56n+sel_delay} 0)
+vself2 self2 0 pwl(0 0 {52.5n+sel_delay} 0 {52.56n+sel_delay} {vdd} {57.5n+sel_delay} {vdd} {57.56n+sel_delay} 0)
+vself3 self3 0 pwl(0 {vdd} {17.5n+sel_delay} {vdd} {17.56n+sel_delay} 0 {57.5n+sel_delay} 0 {57.56n+sel_delay} {vdd} {62.5n+sel_delay} {vdd} {62.56n+sel_delay} 0)
+vself4 self4 0 pwl(0 0 {17.5n+sel_delay} 0 {17.56n+sel_delay} {vdd} {22.5n+sel_delay} {vdd} {22.56n+sel_delay} 0 {62.5n+sel_delay} 0 {62.56n+sel_delay} {vdd})
+vself5 self5 0 pwl(0 0 {22.5n+sel_delay} 0 {22.56n+sel_delay} {vdd} {27.5n+sel_delay} {vdd} {27.56n+sel_delay} 0)
+vself6 self6 0 pwl(0 0 {27.5n+sel_delay} 0 {27.56n+sel_delay} {vdd} {32.5n+sel_delay} {vdd} {32.56n+sel_delay} 0)
+vself7 self7 0 pwl(0 0 {32.5n+sel_delay} 0 {32.56n+sel_delay} {vdd} {37.5n+sel_delay} {vdd} {37.56n+sel_delay} 0)
+vself8 self8 0 pwl(0 0 {37.5n+sel_delay} 0 {37.56n+sel_delay} {vdd} {42.5n+sel_delay} {vdd} {42.56n+sel_delay} 0)
 
 .control
-save v(vs) v(t30) v(t31) v(t32) v(t33) v(t34) v(t35) v(t36) v(t37) v(t38) v(t39) v(t40)
+save v(vs) v(t30) v(t31) v(t32) v(t33) v(t34) v(t35) v(t36) v(t37) v(t38) v(t39) v(t40) v(t41)
 tran 20p 73.1n
 
-linearize v(vs) v(t30) v(t31) v(t32) v(t33) v(t34) v(t35) v(t36) v(t37) v(t38) v(t39) v(t40)
+linearize v(vs) v(t30) v(t31) v(t32) v(t33) v(t34) v(t35) v(t36) v(t37) v(t38) v(t39) v(t40) v(t41)
 
 * tap levels at the operating point
 let tap = vector(11)
@@ -110,17 +115,17 @@ let tap[10] = v(t40)[0]
 * code n is held at the CLK rise 2.5 + 5 (n - 27) ns, on a 20 ps grid
 let lag = vector(10)
 let pedestal = vector(10)
-let tau = vector(10)
+let early = vector(10)
+let late = vector(10)
 let k = 0
 while k < 10
   let n = 31 + k
   let opened = (2.5n + 5n * (n - 27)) / 20p
   let held = v(vs)[opened + 25]
-  let error_late = tap[n - 30] - v(vs)[opened]
-  let error_early = tap[n - 30] - v(vs)[opened - 100]
   let lag[k] = (tap[n - 30] - held) * 1000
   let pedestal[k] = (held - v(vs)[opened]) * 1000
-  let tau[k] = 2 / ln(error_early / error_late)
+  let early[k] = tap[n - 30] - v(vs)[opened - 110]
+  let late[k] = tap[n - 30] - v(vs)[opened - 60]
   let k = k + 1
 end
 
@@ -128,11 +133,48 @@ end
 let lag_mv = mean(lag[2,9])
 let lag_max_mv = vecmax(lag)
 let pedestal_mv = mean(pedestal[2,9])
-let tau_ns = mean(tau[2,9])
+
+* settling time constant from the mean error 0.3 ns and 1.3 ns into the track
+let tau_ns = 1 / ln(mean(early[2,9]) / mean(late[2,9]))
 echo "lag_mv = $&lag_mv"
 echo "lag_max_mv = $&lag_max_mv"
 echo "pedestal_mv = $&pedestal_mv"
 echo "tau_ns = $&tau_ns"
+
+* largest tap excursion while the comparators decide, 0.15 to 1.2 ns after each rise
+let glitch = 0
+let r = 0
+while r < 14
+  let a = (2.5n + 5n * r + 0.15n) / 20p
+  let b = (2.5n + 5n * r + 1.2n) / 20p
+  let d = vecmax(abs(v(t30)[a,b] - v(t30)[0]))
+  let glitch = glitch + (d - glitch) * (d gt glitch)
+  let d = vecmax(abs(v(t31)[a,b] - v(t31)[0]))
+  let glitch = glitch + (d - glitch) * (d gt glitch)
+  let d = vecmax(abs(v(t32)[a,b] - v(t32)[0]))
+  let glitch = glitch + (d - glitch) * (d gt glitch)
+  let d = vecmax(abs(v(t33)[a,b] - v(t33)[0]))
+  let glitch = glitch + (d - glitch) * (d gt glitch)
+  let d = vecmax(abs(v(t34)[a,b] - v(t34)[0]))
+  let glitch = glitch + (d - glitch) * (d gt glitch)
+  let d = vecmax(abs(v(t35)[a,b] - v(t35)[0]))
+  let glitch = glitch + (d - glitch) * (d gt glitch)
+  let d = vecmax(abs(v(t36)[a,b] - v(t36)[0]))
+  let glitch = glitch + (d - glitch) * (d gt glitch)
+  let d = vecmax(abs(v(t37)[a,b] - v(t37)[0]))
+  let glitch = glitch + (d - glitch) * (d gt glitch)
+  let d = vecmax(abs(v(t38)[a,b] - v(t38)[0]))
+  let glitch = glitch + (d - glitch) * (d gt glitch)
+  let d = vecmax(abs(v(t39)[a,b] - v(t39)[0]))
+  let glitch = glitch + (d - glitch) * (d gt glitch)
+  let d = vecmax(abs(v(t40)[a,b] - v(t40)[0]))
+  let glitch = glitch + (d - glitch) * (d gt glitch)
+  let d = vecmax(abs(v(t41)[a,b] - v(t41)[0]))
+  let glitch = glitch + (d - glitch) * (d gt glitch)
+  let r = r + 1
+end
+let tap_glitch_mv = glitch * 1000
+echo "tap_glitch_mv = $&tap_glitch_mv"
 .endc
 
 .end

@@ -134,8 +134,9 @@ cwclks  clks 0 10f
 * ==============================================================================
 * input
 * ==============================================================================
-* Cycle 0 tests comparator 0 at level0 and cycle 1 tests comparator 63 at
-* level63. The level changes 1 ns after the CLK fall, while the array resets.
+* The input takes level0 in cycle 0 and level63 in cycle 1 of every step. Levels
+* are set at the CLK falls, and the input switches 1 ns later, while the array
+* resets.
 vlevel0  level0  0 dc 0.74
 vlevel63 level63 0 dc 1.055
 vselect  select  0 pulse(0 1 4n 50p 50p 4.95n 10n)
@@ -144,56 +145,76 @@ rinput   inps    inp 50
 * hold capacitor, 3 pF
 xhold    inp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=49.6
 
-* both latches start low, so each Q has a rising edge to time
-.ic v(xarray.xl0.mem)=0 v(xarray.xl63.mem)=0
-
 * ==============================================================================
-* bisection and timing
+* bisection, timing and energy in one transient
 * ==============================================================================
-* Each step runs the two cycles from the reset state and reads Q0 and Q63 at
-* the CLK falls (3 ns and 8 ns), where the logic captures them.
+* Every step is two cycles (10 ns): cycle 0 tests comparator 0 at level0 and
+* cycle 1 tests comparator 63 at level63. The transient pauses at each capture
+* (the CLK falls at 3 and 8 ns into the step), reads Q, sets the next levels
+* and resumes, so a single operating point serves the whole run and every
+* comparator sees the cycle history of normal operation. Steps 12 to 17 time
+* both comparators at 5 mV above their trips, preset both latches low and time
+* Q, and take the energy of a steady cycle with 64 and with 15 enabled.
+* Measures print to /dev/null so that only the figures at the end are printed.
 .control
-save clk clks clkc q0 q63 vpwr xarray.op0 xarray.op63 xarray.xc0.clk xarray.xc31.clk xarray.xc63.clk varr#branch
+save clk clks clkc q0 q1 q63 vpwr xarray.op0 xarray.op63 xarray.xc0.clk xarray.xc1.clk xarray.xc31.clk xarray.xc63.clk varr#branch
 
-let steps  = 12
-let lo     = vector(2)
-let hi     = vector(2)
-let lo[0]  = 0.59
-let hi[0]  = 0.89
-let lo[1]  = 0.905
-let hi[1]  = 1.205
+let steps    = 12
+let lo       = vector(2)
+let hi       = vector(2)
+let lo[0]    = 0.59
+let hi[0]    = 0.89
+let lo[1]    = 0.905
+let hi[1]    = 1.205
 let lo_start = lo
 let hi_start = hi
+let reads    = vector(2)
 let unresolved = 0
 
-* figures live in the constants plot, which destroy leaves alone
-let trip0_mv     = 0
-let trip63_mv    = 0
-let t_low_ns     = 0
-let t_high_ns    = 0
-let tq_low_ns    = 0
-let tq_high_ns   = 0
-let energy_fj    = 0
-let energy_15_fj = 0
-let skew_ps      = 0
+* figures
+let trip0_mv      = 0
+let trip63_mv     = 0
+let t_low_ns      = 0
+let t_high_ns     = 0
+let tq_low_ns     = 0
+let tq_high_ns    = 0
+let skew_ps       = 0
 let clkc_delay_ps = 0
 let clks_delay_ps = 0
+let energy_fj     = 0
+let energy_15_fj  = 0
 
+* pauses
+let step = 0
+while step < steps
+  let pause = (10*step + 3)*1e-9
+  stop when time = $&pause
+  let pause = (10*step + 8)*1e-9
+  stop when time = $&pause
+  let step = step + 1
+end
+stop when time = 128n
+stop when time = 133n
+stop when time = 138n
+stop when time = 148n
+stop when time = 163.5n
+
+let level = (lo[0] + hi[0])/2
+alter vlevel0 dc = level
+let level = (lo[1] + hi[1])/2
+alter vlevel63 dc = level
+tran 50p 176n
+
+* bisection
 let step = 0
 while step < steps
   let mid = (lo + hi)/2
-  let level = mid[0]
-  alter vlevel0 dc = $&level
-  let level = mid[1]
-  alter vlevel63 dc = $&level
-  tran 50p 8n
-
-  let rail = v(vpwr)[0]
-  meas tran q0read  find v(q0)  at=3n
-  meas tran q63read find v(q63) at=8n
-  let reads = vector(2)
-  let reads[0] = q0read
-  let reads[1] = q63read
+  let last = length(time) - 1
+  let reads[0] = v(q0)[last]
+  resume
+  let last = length(time) - 1
+  let reads[1] = v(q63)[last]
+  let rail = v(vpwr)[last]
   let c = 0
   while c < 2
     if reads[c] > 0.8*rail
@@ -209,7 +230,15 @@ while step < steps
     end
     let c = c + 1
   end
-  destroy all
+  let next = (lo + hi)/2
+  if step = steps - 1
+    let next = next + 0.005
+  end
+  let level = next[0]
+  alter vlevel0 dc = level
+  let level = next[1]
+  alter vlevel63 dc = level
+  resume
   let step = step + 1
 end
 
@@ -219,56 +248,75 @@ if stuck > 0
   quit 1
 end
 echo "unresolved test decisions: $&unresolved"
-
-* timing at 5 mV above each trip
 let trip = (lo + hi)/2
+
+* step 12 runs at 5 mV above both trips; then preset both latches low
+let level = trip[0] - 0.005
+alter vlevel0 dc = level
+alter vlevel63 dc = level
+resume
+
+* step 13 must leave Q0 low at 5 mV below its trip
+let last = length(time) - 1
+let rail = v(vpwr)[last]
+if v(q0)[last] > 0.2*rail
+  echo "error: comparator 0 reads high at 5 mV below its trip"
+  quit 1
+end
+resume
+
+* step 14 times Q at 5 mV above both trips
 let level = trip[0] + 0.005
-alter vlevel0 dc = $&level
+alter vlevel0 dc = level
 let level = trip[1] + 0.005
-alter vlevel63 dc = $&level
-tran 50p 8n
+alter vlevel63 dc = level
+resume
+
+* steps 15 and 16 at a steady 0.90 V input with 64 enabled, then with 15
+* enabled from the reset phase at 163.5 ns
+alter vlevel0 dc = 0.90
+alter vlevel63 dc = 0.90
+resume
+alter venrest dc = 0
+resume
 
 let rail = v(vpwr)[0]
 let half = rail/2
-meas tran tlow   trig v(clkc) val=$&half rise=1 targ v(xarray.op0)  val=$&half rise=1
-meas tran thigh  trig v(clkc) val=$&half rise=2 targ v(xarray.op63) val=$&half td=5n rise=1
-meas tran tqlow  trig v(clkc) val=$&half rise=1 targ v(q0)  val=$&half rise=1
-meas tran tqhigh trig v(clkc) val=$&half rise=2 targ v(q63) val=$&half td=5n rise=1
-meas tran tclkc trig v(clk) val=$&half rise=1 targ v(clkc) val=$&half rise=1
-meas tran tclks trig v(clk) val=$&half rise=1 targ v(clks) val=$&half rise=1
-meas tran strobe0  when v(xarray.xc0.clk)=$&half rise=1
-meas tran strobe31 when v(xarray.xc31.clk)=$&half rise=1
-meas tran strobe63 when v(xarray.xc63.clk)=$&half rise=1
-let t_low_ns[0]   = 1e9*tlow
-let t_high_ns[0]  = 1e9*thigh
-let tq_low_ns[0]  = 1e9*tqlow
-let tq_high_ns[0] = 1e9*tqhigh
+meas tran tlow   trig v(clkc) val=$&half td=120n rise=1 targ v(xarray.op0)  val=$&half td=120n rise=1 > /dev/null
+meas tran thigh  trig v(clkc) val=$&half td=125n rise=1 targ v(xarray.op63) val=$&half td=125n rise=1 > /dev/null
+meas tran tqlow  trig v(clkc) val=$&half td=140n rise=1 targ v(q0)  val=$&half td=140n rise=1 > /dev/null
+meas tran tqhigh trig v(clkc) val=$&half td=145n rise=1 targ v(q63) val=$&half td=145n rise=1 > /dev/null
+meas tran tclkc  trig v(clk) val=$&half td=120n rise=1 targ v(clkc) val=$&half td=120n rise=1 > /dev/null
+meas tran tclks  trig v(clk) val=$&half td=120n rise=1 targ v(clks) val=$&half td=120n rise=1 > /dev/null
+meas tran strobe0  when v(xarray.xc0.clk)=$&half td=120n rise=1 > /dev/null
+meas tran strobe31 when v(xarray.xc31.clk)=$&half td=120n rise=1 > /dev/null
+meas tran strobe63 when v(xarray.xc63.clk)=$&half td=120n rise=1 > /dev/null
+meas tran charge64 integ i(varr) from=155.5n to=160.5n > /dev/null
+meas tran charge15 integ i(varr) from=170.5n to=175.5n > /dev/null
+
+* a disabled comparator takes no strobe and its Q stays low
+meas tran disabled_strobe max v(xarray.xc1.clk) from=164n to=176n > /dev/null
+meas tran disabled_q      max v(q1)             from=164n to=176n > /dev/null
+if (disabled_strobe > 0.1*rail) | (disabled_q > 0.1*rail)
+  echo "error: comparator 1 is disabled but its strobe or Q rose"
+  quit 1
+end
+
 let strobes = vector(3)
 let strobes[0] = strobe0
 let strobes[1] = strobe31
 let strobes[2] = strobe63
+let trip0_mv[0]      = 1000*trip[0]
+let trip63_mv[0]     = 1000*trip[1]
+let t_low_ns[0]      = 1e9*tlow
+let t_high_ns[0]     = 1e9*thigh
+let tq_low_ns[0]     = 1e9*tqlow
+let tq_high_ns[0]    = 1e9*tqhigh
 let clkc_delay_ps[0] = 1e12*tclkc
 let clks_delay_ps[0] = 1e12*tclks
-let skew_ps[0] = 1e12*(vecmax(strobes) - vecmin(strobes))
-destroy all
-
-* energy over the second of two cycles at a steady 0.90 V input, so that no Q
-* changes, with all 64 and then with the 15 nominal comparators enabled
-alter vlevel0 dc = 0.90
-alter vlevel63 dc = 0.90
-tran 50p 10.5n
-let rail = v(vpwr)[0]
-meas tran charge64 integ i(varr) from=5.5n to=10.5n
-let energy_fj[0] = -1e15*charge64*rail/64
-destroy all
-
-alter venrest dc = 0
-tran 50p 10.5n
-let rail = v(vpwr)[0]
-meas tran charge15 integ i(varr) from=5.5n to=10.5n
-let energy_15_fj[0] = -1e15*charge15*rail/15
-let trip0_mv[0]     = 1000*trip[0]
-let trip63_mv[0]    = 1000*trip[1]
+let skew_ps[0]       = 1e12*(vecmax(strobes) - vecmin(strobes))
+let energy_fj[0]     = -1e15*charge64*rail/64
+let energy_15_fj[0]  = -1e15*charge15*rail/15
 echo "trip0_mv = $&trip0_mv"
 echo "trip63_mv = $&trip63_mv"
 echo "t_low_ns = $&t_low_ns"

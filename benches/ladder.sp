@@ -1,4 +1,7 @@
 ladder: reference ladder levels, power and kickback recovery
+* ------------------------------------------------------------------------------
+* ladder.sp  ladder levels, power and kickback recovery
+* ------------------------------------------------------------------------------
 
 * ==============================================================================
 * supplies and references

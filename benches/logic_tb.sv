@@ -92,6 +92,12 @@ module logic_tb;
         #0.2;
     endtask
 
+    // Every calibration is held to the limit, whatever its trips or mode.
+    task automatic judge_cycles();
+        if (last_cycles > CAL_LIMIT) fail($sformatf("calibration took %0d cycles", last_cycles));
+        if (last_cycles > worst_cycles) worst_cycles = last_cycles;
+    endtask
+
     // =========================================================================
     // Comparator array and sampler
     // =========================================================================
@@ -348,6 +354,7 @@ module logic_tb;
         end
         if (cal !== 1'b0) fail("CAL still high after calibration");
         last_cycles = cycles;
+        judge_cycles();
     endtask
 
     task automatic enter_reset(input int rises);
@@ -370,18 +377,13 @@ module logic_tb;
 
     // A normal calibration from reset, checked against the reference, then a
     // ramp on DOUT through the kept comparators. The caller ends the case.
-    task automatic normal_case(input string name, input bit flag_expected, input bit common,
-                               input int min_empty = 0);
+    task automatic normal_case(input string name, input bit flag_expected, input int min_empty = 0);
         begin_case(name);
         enter_reset(4);
         release_and_calibrate(1'b0);
         check_selection(flag_expected);
         if (expect_empty < min_empty)
             fail($sformatf("only %0d empty windows, the case needs %0d", expect_empty, min_empty));
-        if (common) begin
-            if (last_cycles > CAL_LIMIT) fail($sformatf("calibration took %0d cycles", last_cycles));
-            if (last_cycles > worst_cycles) worst_cycles = last_cycles;
-        end
         $display("case %s: calibration done after %0d cycles, %0d empty windows, %0d codes kept",
                  name, last_cycles, expect_empty, expect_kept_count);
         use_expected_decoder();
@@ -432,6 +434,7 @@ module logic_tb;
     int                   dump_length;
     logic [COMPARATORS-1:0] enables;
     int                   reset_points [8] = '{1, 2, 4, 25, 80, 84, 89, 95};
+    int                   drained [7]      = '{7, 6, 5, 3, 2, 1, 0};
 
     initial begin
         zero_offsets();
@@ -452,7 +455,7 @@ module logic_tb;
 
         // ideal comparators
         zero_offsets();
-        normal_case("zero offsets", 1'b0, 1'b1);
+        normal_case("zero offsets", 1'b0);
         for (int k = 1; k <= CODES; k++)
             if (expect_kept[k] != 4 * k) fail($sformatf("code %0d not on comparator %0d", k, 4 * k));
         end_case();
@@ -461,7 +464,7 @@ module logic_tb;
         for (int seed = 1; seed <= 4; seed++) begin
             random_offsets(35_000, seed);
             compute_reference();
-            normal_case($sformatf("35 mV offsets, seed %0d", seed), expect_flag, 1'b1);
+            normal_case($sformatf("35 mV offsets, seed %0d", seed), expect_flag);
             end_case();
         end
 
@@ -471,7 +474,7 @@ module logic_tb;
         plant(57, 0);
         plant_never(58);
         for (int c = 59; c <= 62; c++) plant_never(c);
-        normal_case("empty W_15, one W_14 candidate", 1'b1, 1'b1);
+        normal_case("empty W_15, one W_14 candidate", 1'b1);
         if (expect_kept[15] != 63 || en[63] !== 1'b1) fail("comparator 63 not kept for code 15");
         if (popcount(en) != 15) fail("not 15 comparators kept");
         end_case();
@@ -481,7 +484,7 @@ module logic_tb;
         plant_never(55);
         plant(58, 0);
         for (int c = 59; c <= 62; c++) plant(c, c % 2 ? 0 : 90);
-        normal_case("W_15 empty with trips at 64, 65 and 71", 1'b1, 1'b1);
+        normal_case("W_15 empty with trips at 64, 65 and 71", 1'b1);
         if (expect_kept[15] != 63 || en[63] !== 1'b1) fail("comparator 63 not kept for code 15");
         if (expect_kept[14] != 56) fail("code 14 not on comparator 56");
         if (popcount(en) != 15) fail("not 15 comparators kept");
@@ -495,7 +498,7 @@ module logic_tb;
         plant_never(27);
         plant(29, 0);
         plant_never(30);
-        normal_case("W_8 empty, spares at 44 and 45", 1'b1, 1'b1);
+        normal_case("W_8 empty, spares at 44 and 45", 1'b1);
         if (expect_kept[8] != 37 || en[37] !== 1'b1) fail("comparator 37 not kept for code 8");
         if (popcount(en) != 15) fail("not 15 comparators kept");
         if (cal_flag !== 1'b1) fail("CAL_FLAG low with W_8 empty");
@@ -506,20 +509,113 @@ module logic_tb;
         for (int c = 11; c <= 14; c++) plant_never(c);
         for (int c = 31; c <= 34; c++) plant(c, 0);
         for (int c = 59; c <= 62; c++) plant_never(c);
-        normal_case("W_3, W_8 and W_15 empty", 1'b1, 1'b1);
+        normal_case("W_3, W_8 and W_15 empty", 1'b1, 3);
         if (popcount(en) != 15) fail("not 15 comparators kept");
         end_case();
 
         // no valid spare for W_15
         for (int c = 0; c < COMPARATORS; c++) plant_never(c);
         for (int k = 1; k <= 14; k++) threshold[4 * k] = tap(8 + 4 * k);
-        normal_case("W_15 empty without a spare", 1'b1, 1'b1);
+        normal_case("W_15 empty without a spare", 1'b1);
         if (popcount(en) != 14 || cal_flag !== 1'b1) fail("expected 14 kept and CAL_FLAG high");
         end_case();
 
         // huge offsets
         random_offsets(200_000, 12);
-        normal_case("200 mV offsets", 1'b1, 1'b0, 3);
+        normal_case("200 mV offsets", 1'b1, 3);
+        end_case();
+
+        // eight empty windows, each with its nearest spares on ring 3
+        zero_offsets();
+        for (int k = 1; k <= CODES; k += 2)
+            for (int c = 4 * k - 1; c <= 4 * k + 2; c++) plant_never(c);
+        normal_case("W_1, W_3 to W_15 empty, spares on ring 3", 1'b1, 8);
+        for (int k = 1; k <= CODES; k += 2)
+            if (expect_kept[k] != 4 * k - 2 || en[4 * k - 2] !== 1'b1)
+                fail($sformatf("code %0d not on comparator %0d", k, 4 * k - 2));
+        if (popcount(en) != 15) fail("not 15 comparators kept");
+        end_case();
+
+        // one empty window with its nearest spares on ring 10
+        zero_offsets();
+        for (int c = 25; c <= 41; c++)
+            if (c != 28 && c != 36 && c != 40) plant_never(c);
+        normal_case("W_8 empty, nearest spares on ring 10", 1'b1, 1);
+        if (expect_kept[8] != 23 || en[23] !== 1'b1) fail("comparator 23 not kept for code 8");
+        if (popcount(en) != 15) fail("not 15 comparators kept");
+        end_case();
+
+        // W_8 empty, a tie on ring 3 won by the bucket above
+        zero_offsets();
+        for (int c = 31; c <= 34; c++) plant_never(c);
+        plant(12, 43);
+        normal_case("W_8 empty, ring 3 tie won from above", 1'b1, 1);
+        if (expect_kept[8] != 12 || en[12] !== 1'b1) fail("comparator 12 not kept for code 8");
+        end_case();
+
+        // W_9 to W_15 empty, every spare below the span
+        for (int c = 0; c < COMPARATORS; c++)
+            if (c % 4 == 0 && c >= 4 && c <= 32) threshold[c] = tap(8 + c);
+            else if (c < 4)                       plant(c, c + 1);
+            else if (c < 8)                       plant(c, c);
+            else                                  plant_never(c);
+        normal_case("W_9 to W_15 empty, spares at 1 to 7", 1'b1, 7);
+        foreach (drained[i])
+            if (expect_kept[9 + i] != drained[i] || en[drained[i]] !== 1'b1)
+                fail($sformatf("code %0d not on comparator %0d", 9 + i, drained[i]));
+        end_case();
+
+        // every window empty, every trip on the top code
+        for (int c = 0; c < COMPARATORS; c++) plant(c, DAC_MAX);
+        normal_case("every window empty, all trips at 80", 1'b1, 15);
+        for (int k = 1; k <= CODES; k++)
+            if (expect_kept[k] != k - 1) fail($sformatf("code %0d not on comparator %0d", k, k - 1));
+        end_case();
+
+        // every window empty, spares below and above the span
+        for (int c = 0; c < COMPARATORS; c++) plant(c, c < 20 ? 1 + c % 10 : 71 + c % 10);
+        normal_case("every window empty, spares at 1 to 10 and 71 to 80", 1'b1, 15);
+        if (popcount(en) != 15) fail("not 15 comparators kept");
+        end_case();
+
+        // every window empty and no valid trip anywhere
+        for (int c = 0; c < COMPARATORS; c++)
+            if (c % 2) plant_never(c);
+            else       plant(c, 0);
+        normal_case("every window empty without a spare", 1'b1, 15);
+        if (popcount(en) != 0) fail("a comparator kept without a valid trip");
+        end_case();
+
+        // random trips, spread and clustered
+        for (int seed = 1; seed <= 6; seed++) begin
+            int s;
+            int bucket [4];
+            s = seed;
+            for (int i = 0; i < 4; i++) bucket[i] = $dist_uniform(s, 0, DAC_MAX + 1);
+            for (int c = 0; c < COMPARATORS; c++) begin
+                int n;
+                n = seed % 2 ? $dist_uniform(s, 0, DAC_MAX + 1) : bucket[$dist_uniform(s, 0, 3)];
+                if (n > DAC_MAX) plant_never(c);
+                else             plant(c, n);
+            end
+            compute_reference();
+            normal_case($sformatf("random %0s trips, seed %0d", seed % 2 ? "spread" : "clustered", seed),
+                        expect_flag);
+            end_case();
+        end
+
+        // worst case in test mode
+        begin_case("test mode dump, all trips at 80");
+        for (int c = 0; c < COMPARATORS; c++) plant(c, DAC_MAX);
+        compute_reference();
+        enter_reset(4);
+        release_and_calibrate(1'b1);
+        $display("case %s: sweep and selection done after %0d cycles", case_name, last_cycles);
+        collect_dump(dump, dump_length);
+        check_dump(dump, dump_length);
+        test = 1'b0;
+        step(4);
+        check_selection(1'b1);
         end_case();
 
         // test mode dump
@@ -528,7 +624,6 @@ module logic_tb;
         compute_reference();
         enter_reset(4);
         release_and_calibrate(1'b1);
-        if (last_cycles > CAL_LIMIT) fail($sformatf("sweep finished after %0d cycles", last_cycles));
         collect_dump(dump, dump_length);
         check_dump(dump, dump_length);
         step(10);
@@ -577,7 +672,6 @@ module logic_tb;
                 test = 1'b0;
             end
         join
-        if (last_cycles > CAL_LIMIT) fail($sformatf("calibration took %0d cycles", last_cycles));
         check_selection(expect_flag);
         end_case();
 
@@ -611,7 +705,6 @@ module logic_tb;
                 test = 1'b1;
             end
         join
-        if (last_cycles > CAL_LIMIT) fail($sformatf("calibration took %0d cycles", last_cycles));
         check_selection(expect_flag);
         step(4);
         if (stb !== 1'b1 || sdo_en !== 1'b0) fail("TEST raised mid-sweep started a dump");
@@ -701,6 +794,7 @@ module logic_tb;
             step(1);
             last_cycles++;
         end
+        judge_cycles();
         if (last_cycles != 90) fail($sformatf("calibration took %0d cycles", last_cycles));
         check_selection(1'b1);
         end_case();
@@ -716,6 +810,7 @@ module logic_tb;
             step(1);
             last_cycles++;
         end
+        judge_cycles();
         if (last_cycles != 90) fail($sformatf("calibration took %0d cycles", last_cycles));
         check_selection(1'b1);
         end_case();

@@ -1,4 +1,7 @@
 sampler_bw: small-signal bandwidth of the VIN path while tracking
+* ------------------------------------------------------------------------------
+* sampler_bw.sp  VIN path bandwidth, pedestal and opening delay
+* ------------------------------------------------------------------------------
 
 * ==============================================================================
 * supplies

@@ -1,4 +1,7 @@
 switch_ron: on-resistance of the sampler and decoder gates over the DAC range
+* ------------------------------------------------------------------------------
+* switch_ron.sp  switch on-resistance over the DAC range
+* ------------------------------------------------------------------------------
 
 * ==============================================================================
 * supplies and test level

@@ -119,3 +119,52 @@ none, and the test or run that covers it.
      - The limit is removed. An empty window always takes the nearest unused comparator
        with a valid trip code and still raises CAL_FLAG.
      - Logic testbench case with no trip in W_8 and trips at codes 44 and 45.
+   * - N1
+     - The trips bench read CLK through a bridge with a threshold band. A CLK fall with a
+       time point inside the band reaches the controller as 1, X, 0, so the controller
+       stepped twice and scored each probe against the wrong comparator.
+     - serious
+     - The controller's input bridges have one threshold at half the supply, as the
+       engine's have.
+     - ``tests/test_trips_search.py`` runs the controller against an ideal converter and
+       checks that every trip and level is bracketed to 0.25 mV. A copy with the wrong DOUT
+       latency fails it.
+   * - N2
+     - A search cut short, or one that never closed in, still gave a trip level from a
+       bracket tens of millivolts wide, and late reads were dropped without a word.
+     - moderate
+     - A bracket wider than 1 mV is an error, and the run must end with the controller
+       done.
+     - ``tests/test_meas.py`` refuses a wide bracket.
+   * - N3
+     - The decision-time rows had no bench in the configuration and no pending row, so the
+       sign-off would fail before any figure was judged.
+     - moderate
+     - The ``decide`` bench is declared.
+     - ``signoff run`` in CI.
+   * - N4
+     - Eight empty windows whose spares lie three comparators away take 98 cycles from reset
+       release, and the logic testbench exempted its large-offset case from the limit.
+     - moderate
+     - The spare search is bounded so that every case fits within 96 cycles, and every
+       testbench case is held to the limit.
+     - Logic testbench, eight-empty-window and large-offset cases.
+   * - N5
+     - Benches allowed 30 minutes a run while the plan's CPU budget gives 17 minutes for
+       the trips run and over 30 for CI.
+     - minor
+     - The CPU time a cycle was measured (see the simulation cost note). The trips and
+       250 MS/s benches are make targets outside CI.
+     - Simulation cost note.
+   * - N6
+     - The search controller never reached its done state, so no check could tell that its
+       searches had finished.
+     - minor
+     - Its wait counter is cleared on entry to the level search.
+     - ``tests/test_trips_search.py`` waits for the done state.
+   * - N7
+     - Comparator 0's probe bracket started below the input DAC's zero, so a comparator
+       with a large negative offset wrapped the 16-bit code to 1.25 V.
+     - minor
+     - The bracket is clamped to the input DAC's range.
+     - ``tests/test_trips_search.py`` plants a trip at 0.6105 V.

@@ -40,8 +40,7 @@ module venrank_logic #(
     localparam int FIRST_CODE = MARGIN_TAPS + PER_CODE - WIN_BELOW;
     localparam int LAST_CODE  = MARGIN_TAPS + PER_CODE * CODES + WIN_ABOVE;
     localparam int DIST_BITS  = $clog2(2 * PER_CODE + 1);
-    localparam int RANK_BITS  = CODE_BITS + 1;
-    localparam int LEAVES     = 2**INDEX_BITS;
+    localparam int STACK      = CODES;
     localparam int GROUPS     = 3;
     localparam int GROUP_SIZE = (CODES + GROUPS - 1) / GROUPS;
     localparam int PART_BITS  = $clog2(GROUP_SIZE + 1);
@@ -77,12 +76,6 @@ module venrank_logic #(
         return {found[0], index[0]};
     endfunction
 
-    function automatic logic [BITS-1:0] first_code(input logic [CODES:1] codes);
-        first_code = '0;
-        for (int k = CODES; k >= 1; k--)
-            if (codes[k]) first_code = BITS'(k);
-    endfunction
-
     // |2n - 1 - 2D_k| for the code at this offset into W_k
     function automatic logic [DIST_BITS-1:0] window_distance(input int offset);
         int twice;
@@ -90,50 +83,28 @@ module venrank_logic #(
         return DIST_BITS'(twice < 0 ? -twice : twice);
     endfunction
 
-    // |2n - 1 - 2D_k| / 2 for trip n and code k, so equal ranks lie equally
-    // near V_k
-    function automatic logic [RANK_BITS-1:0] spare_rank(input logic [CODE_BITS-1:0] n,
-                                                        input logic [BITS-1:0]      code);
-        logic [RANK_BITS-1:0] offset;
-        offset = {1'b0, n} - RANK_BITS'(MARGIN_TAPS + PER_CODE * int'(code) + 1);
-        return offset >= RANK_BITS'(1 << CODE_BITS) ? ~offset : offset;
-    endfunction
-
-    // nearest and second nearest by a balanced tree, lower index first on
-    // equal ranks; a rank with its top bit set is no candidate
-    function automatic logic [2*(RANK_BITS+INDEX_BITS)-1:0] nearest_two(
-            input logic [COMPARATORS*RANK_BITS-1:0] ranks);
-        logic [RANK_BITS-1:0]  rank1  [LEAVES];
-        logic [RANK_BITS-1:0]  rank2  [LEAVES];
-        logic [INDEX_BITS-1:0] index1 [LEAVES];
-        logic [INDEX_BITS-1:0] index2 [LEAVES];
-        logic [RANK_BITS-1:0]  first_rank,  second_rank;
-        logic [INDEX_BITS-1:0] first_index, second_index;
-        for (int i = 0; i < LEAVES; i++) begin
-            rank1[i]  = i < COMPARATORS ? ranks[i*RANK_BITS +: RANK_BITS] : '1;
-            rank2[i]  = '1;
-            index1[i] = INDEX_BITS'(i);
-            index2[i] = INDEX_BITS'(i);
+    // count (saturating at 3) and the two lowest set bits, by a balanced tree
+    function automatic logic [2*INDEX_BITS+1:0] lowest_two(input logic [COMPARATORS-1:0] bits);
+        logic [1:0]            count  [2**INDEX_BITS];
+        logic [INDEX_BITS-1:0] first  [2**INDEX_BITS];
+        logic [INDEX_BITS-1:0] second [2**INDEX_BITS];
+        for (int i = 0; i < 2**INDEX_BITS; i++) begin
+            count[i]  = i < COMPARATORS ? {1'b0, bits[i]} : 2'd0;
+            first[i]  = INDEX_BITS'(i);
+            second[i] = INDEX_BITS'(i);
         end
         for (int level = 0; level < INDEX_BITS; level++)
-            for (int i = 0; i < (LEAVES >> (level + 1)); i++) begin
-                if (rank1[2*i+1] < rank1[2*i]) begin
-                    first_rank  = rank1[2*i+1];
-                    first_index = index1[2*i+1];
-                    {second_rank, second_index} = rank1[2*i] <= rank2[2*i+1]
-                        ? {rank1[2*i], index1[2*i]} : {rank2[2*i+1], index2[2*i+1]};
-                end else begin
-                    first_rank  = rank1[2*i];
-                    first_index = index1[2*i];
-                    {second_rank, second_index} = rank2[2*i] <= rank1[2*i+1]
-                        ? {rank2[2*i], index2[2*i]} : {rank1[2*i+1], index1[2*i+1]};
-                end
-                rank1[i]  = first_rank;
-                index1[i] = first_index;
-                rank2[i]  = second_rank;
-                index2[i] = second_index;
+            for (int i = 0; i < (2**INDEX_BITS >> (level + 1)); i++) begin
+                second[i] = count[2*i] >= 2'd2 ? second[2*i]
+                          : count[2*i] == 2'd1 ? first[2*i+1] : second[2*i+1];
+                first[i]  = count[2*i] != 2'd0 ? first[2*i] : first[2*i+1];
+                count[i]  = count[2*i] + count[2*i+1] > 3 ? 2'd3 : count[2*i] + count[2*i+1];
             end
-        return {rank1[0], index1[0], rank2[0], index2[0]};
+        return {count[0], first[0], second[0]};
+    endfunction
+
+    function automatic logic [CODE_BITS-1:0] window_end(input logic [BITS-1:0] code);
+        return CODE_BITS'(MARGIN_TAPS + PER_CODE * int'(code) + WIN_ABOVE);
     endfunction
 
     // =========================================================================
@@ -147,6 +118,7 @@ module venrank_logic #(
     phase_t                        phase;
     logic                          test_mode;
     logic [COUNT_BITS-1:0]         count;
+    logic [CODE_BITS-1:0]          result_code;
     logic                          swept;
 
     logic [CODE_BITS-1:0]          trip [COMPARATORS];
@@ -162,6 +134,11 @@ module venrank_logic #(
 
     logic [BITS-1:0]               closed_code;
     logic [COMPARATORS-1:0]        candidates;
+
+    logic [CODE_BITS-1:0]          next_bucket;
+    logic [CODE_BITS-1:0]          after_bucket;
+    logic [CODE_BITS-1:0]          window_ready;
+    logic [CODE_BITS-1:0]          stack [STACK];
 
     logic [INDEX_BITS-1:0]         sel [1:CODES];
     logic [CODES:1]                assigned;
@@ -192,7 +169,6 @@ module venrank_logic #(
     // Sweep decode
     // =========================================================================
 
-    logic [CODE_BITS-1:0]   result_code;
     logic                   recording;
     logic                   step_dac;
     logic                   in_window;
@@ -204,7 +180,6 @@ module venrank_logic #(
     logic                   equal;
     logic [COMPARATORS-1:0] best_next;
 
-    assign result_code = CODE_BITS'(count - COUNT_BITS'(LAG));
     assign recording   = phase == CALIBRATE && !swept && count >= COUNT_BITS'(LAG);
     assign step_dac    = phase == CALIBRATE && count >= COUNT_BITS'(DWELL)
                          && count < COUNT_BITS'(DWELL + DAC_MAX);
@@ -226,68 +201,212 @@ module venrank_logic #(
     // Spare search decode
     // =========================================================================
 
-    // Empty codes are served from the rise that records the last DAC code,
-    // two a rise, lowest code first. The lower code takes its nearest spare
-    // and the higher one its nearest other than that, so 15 empty codes are
-    // done by rise 96. Trips recorded on the same rise already count.
+    // Empty codes search outward from V_k together, one ring a step, while a
+    // frontier climbs through the settled trip codes (two a rise when it trails
+    // the sweep). A step offers the frontier bucket b to every searching code,
+    // lowest first, and its mirror 2D_k + 1 - b to the lowest code only, since
+    // any higher code's mirror lies in a range the lowest one has searched.
+    // Buckets passed with spares left are pushed on a stack, so a mirror can
+    // only meet its top. Two codes are served a rise and a step offering more
+    // is repeated. Once the frontier is past the top code, every spare left lies
+    // below every searching code and the stack is taken in order.
 
-    logic [CODES:1]                 unresolved;
-    logic [CODES:1]                 lower_bit;
-    logic [CODES:1]                 upper_bit;
-    logic [BITS-1:0]                lower_code;
-    logic [BITS-1:0]                upper_code;
-    logic                           last_record;
-    logic                           serving;
-    logic [CODES:1]                 left_over;
-    logic [CODE_BITS-1:0]           settled [COMPARATORS];
-    logic [COMPARATORS*RANK_BITS-1:0] lower_ranks;
-    logic [COMPARATORS*RANK_BITS-1:0] upper_ranks;
-    logic [2*(RANK_BITS+INDEX_BITS)-1:0] lower_nearest;
-    logic [2*(RANK_BITS+INDEX_BITS)-1:0] upper_nearest;
-    logic [RANK_BITS-1:0]           lower_rank;
-    logic [INDEX_BITS-1:0]          lower_index;
-    logic [RANK_BITS-1:0]           upper_rank;
-    logic [INDEX_BITS-1:0]          upper_index;
-    logic [RANK_BITS-1:0]           upper_rank2;
-    logic [INDEX_BITS-1:0]          upper_index2;
-    logic                           lower_found;
-    logic                           upper_found;
-    logic [INDEX_BITS-1:0]          upper_pick;
-    logic                           pick_found;
-    logic [INDEX_BITS-1:0]          pick_index;
+    logic [CODES:1]         unresolved;
+    logic [CODES:1]         joined;
+    logic [CODES:1]         searching;
+    logic [CODES:1]         lower_bit;
+    logic [CODES:1]         upper_bit;
+    logic [1:0]             searchers;
+    logic                   last_record;
+    logic                   draining;
+    logic                   step_next;
+    logic                   step_after;
+    logic [CODE_BITS-1:0]   later_value;
+    logic                   next_recorded;
+    logic                   later_recorded;
 
-    assign unresolved  = ~assigned & ~abandoned;
-    assign lower_bit   = unresolved & (~unresolved + 1'b1);
-    assign upper_bit   = (unresolved & ~lower_bit) & (~(unresolved & ~lower_bit) + 1'b1);
-    assign lower_code  = first_code(lower_bit);
-    assign upper_code  = first_code(upper_bit);
-    assign last_record = recording && result_code == CODE_BITS'(DAC_MAX);
-    assign serving     = phase == CALIBRATE && (swept || last_record);
-    assign left_over   = unresolved & ~lower_bit & ~upper_bit;
+    logic [COMPARATORS-1:0] next_spares;
+    logic [COMPARATORS-1:0] later_spares;
+    logic [COMPARATORS-1:0] top_spares;
+    logic [1:0]             next_raw,  later_raw,  top_count;
+    logic [1:0]             next_count,  later_count;
+    logic [INDEX_BITS-1:0]  next_first,  later_first,  top_first;
+    logic [INDEX_BITS-1:0]  next_second, later_second, top_second;
+
+    logic [CODE_BITS:0]     mirror_sum;
+    logic [CODES:1]         meets_next;
+    logic [CODES:1]         meets_after;
+    logic                   meet_next;
+    logic                   meet_after;
+    logic                   ring_next;
+    logic                   ring_after;
+    logic                   top_next;
+    logic                   top_after;
+
+    logic [1:0]             list_count;
+    logic [INDEX_BITS-1:0]  list_first;
+    logic [INDEX_BITS-1:0]  list_second;
+    logic                   list_taken;
+    logic [1:0]             taken;
+    logic [1:0]             after_taken;
+
+    logic                   lower_found;
+    logic [INDEX_BITS-1:0]  lower_pick;
+    logic                   upper_found;
+    logic [INDEX_BITS-1:0]  upper_pick;
+    logic [CODES:1]         give_up;
+    logic [CODES:1]         resolved;
+    logic [CODES:1]         left_over;
+
+    logic                   next_left;
+    logic                   after_left;
+    logic                   pass_next;
+    logic                   pass_after;
+    logic [1:0]             passed;
+    logic [1:0]             pops;
+    logic [CODE_BITS-1:0]   stack_next [STACK];
+
+    logic                   pick_found;
+    logic [INDEX_BITS-1:0]  pick_index;
+
+    // codes taking part, the lowest two of them
+    always_comb
+        for (int k = 1; k <= CODES; k++)
+            joined[k] = window_end(BITS'(k)) <= next_bucket;
+
+    assign unresolved = ~assigned & ~abandoned;
+    assign searching  = unresolved & joined;
+
+    always_comb begin
+        lower_bit = '0;
+        upper_bit = '0;
+        searchers = '0;
+        for (int k = 1; k <= CODES; k++)
+            if (searching[k]) begin
+                if (searchers == 2'd0) lower_bit[k] = 1'b1;
+                if (searchers == 2'd1) upper_bit[k] = 1'b1;
+                if (searchers != 2'd3) searchers = searchers + 1'b1;
+            end
+    end
+
+    // buckets of this step
+    assign last_record  = recording && result_code == CODE_BITS'(DAC_MAX);
+    assign draining     = phase == CALIBRATE && next_bucket > CODE_BITS'(DAC_MAX);
+    assign later_value  = draining ? stack[1] : after_bucket;
+
+    always_comb begin
+        logic [CODE_BITS-1:0] limit;
+        limit = swept ? CODE_BITS'(DAC_MAX) : recording ? result_code : '0;
+        if (window_ready < CODE_BITS'(LAST_CODE) && window_ready < limit)
+            limit = window_ready;
+        step_next  = phase == CALIBRATE && !draining && next_bucket <= limit;
+        step_after = step_next && after_bucket <= limit;
+    end
+
+    // A comparator tripping on this rise is matched on the recorded code, so
+    // the trip comparators do not wait for the sweep count.
+    assign next_recorded  = recording && result_code == next_bucket;
+    assign later_recorded = recording && result_code == later_value;
 
     always_comb
         for (int c = 0; c < COMPARATORS; c++) begin
-            settled[c] = recording && fresh[c] ? result_code : trip[c];
-            if (!used[c] && settled[c] != '0 && settled[c] <= CODE_BITS'(DAC_MAX)) begin
-                lower_ranks[c*RANK_BITS +: RANK_BITS] = spare_rank(settled[c], lower_code);
-                upper_ranks[c*RANK_BITS +: RANK_BITS] = spare_rank(settled[c], upper_code);
-            end else begin
-                lower_ranks[c*RANK_BITS +: RANK_BITS] = '1;
-                upper_ranks[c*RANK_BITS +: RANK_BITS] = '1;
-            end
+            next_spares[c]  = !used[c] && (fresh[c] ? next_recorded : trip[c] == next_bucket);
+            later_spares[c] = !used[c] && (fresh[c] ? later_recorded : trip[c] == later_value);
+            top_spares[c]   = !used[c] && trip[c] == stack[0];
         end
 
-    assign lower_nearest = nearest_two(lower_ranks);
-    assign upper_nearest = nearest_two(upper_ranks);
-    assign {lower_rank, lower_index}                           = lower_nearest[$bits(lower_nearest)-1 -: RANK_BITS+INDEX_BITS];
-    assign {upper_rank, upper_index, upper_rank2, upper_index2} = upper_nearest;
+    assign {next_raw,  next_first,  next_second}  = lowest_two(next_spares);
+    assign {later_raw, later_first, later_second} = lowest_two(later_spares);
+    assign {top_count,   top_first,   top_second}   = stack[0] != '0 ? lowest_two(top_spares) : '0;
+    assign next_count  = step_next ? next_raw : 2'd0;
+    assign later_count = step_after || (draining && stack[1] != '0) ? later_raw : 2'd0;
 
-    // The upper code falls back on its second nearest only when its nearest
-    // goes to the lower code.
-    assign lower_found = !lower_rank[RANK_BITS-1];
-    assign upper_found = lower_found && upper_index == lower_index ? !upper_rank2[RANK_BITS-1]
-                                                                   : !upper_rank[RANK_BITS-1];
-    assign upper_pick  = lower_found && upper_index == lower_index ? upper_index2 : upper_index;
+    // The lowest code's ring meets the stack top when the two buckets sum
+    // to 2D_k + 1.
+    assign mirror_sum = stack[0] + next_bucket;
+
+    always_comb
+        for (int k = 1; k <= CODES; k++) begin
+            meets_next[k]  = mirror_sum == (CODE_BITS+1)'(2 * (MARGIN_TAPS + PER_CODE * k) + 1);
+            meets_after[k] = mirror_sum == (CODE_BITS+1)'(2 * (MARGIN_TAPS + PER_CODE * k));
+        end
+
+    assign meet_next  = step_next && top_count != 2'd0 && (meets_next & lower_bit) != '0;
+    assign meet_after = step_after && top_count != 2'd0 && (meets_after & lower_bit) != '0;
+    assign ring_next  = next_count != 2'd0 || meet_next;
+    assign ring_after = later_count != 2'd0 || meet_after;
+    assign top_next   = meet_next && (next_count == 2'd0 || top_first < next_first);
+    assign top_after  = meet_after && (later_count == 2'd0 || top_first < later_first);
+
+    // higher codes take the next bucket, then the one after, in index order
+    assign list_count  = next_count == 2'd0 ? later_count
+                       : next_count == 2'd1 && later_count == 2'd0 ? 2'd1
+                       : next_count == 2'd1 && later_count == 2'd1 ? 2'd2 : 2'd3;
+    assign list_first  = next_count != 2'd0 ? next_first : later_first;
+    assign list_second = next_count >= 2'd2 ? next_second
+                       : next_count == 2'd1 ? later_first : later_second;
+
+    always_comb begin
+        if (draining) begin
+            lower_found = lower_bit != '0 && top_count != 2'd0;
+            lower_pick  = top_first;
+            upper_found = upper_bit != '0 && (top_count >= 2'd2 || later_count != 2'd0);
+            upper_pick  = top_count >= 2'd2 ? top_second : later_first;
+            list_taken  = 1'b0;
+        end else begin
+            lower_found = lower_bit != '0 && (ring_next || ring_after);
+            lower_pick  = (ring_next ? top_next : top_after) ? top_first : list_first;
+            list_taken  = lower_found && !(ring_next ? top_next : top_after);
+            upper_found = upper_bit != '0 && (list_taken ? list_count >= 2'd2 : list_count != 2'd0);
+            upper_pick  = list_taken ? list_second : list_first;
+        end
+    end
+
+    // Once draining, an empty stack means no valid unused trip is left.
+    assign give_up         = !draining ? '0 : !lower_found ? searching : !upper_found ? upper_bit : '0;
+    assign resolved        = (lower_found ? lower_bit : '0) | (upper_found ? upper_bit : '0) | give_up;
+    assign left_over       = unresolved & ~resolved;
+
+    // frontier and stack
+    assign taken         = 2'(list_taken) + 2'(upper_found);
+    assign after_taken   = taken > next_count ? taken - next_count : 2'd0;
+    assign next_left     = next_count > taken;
+    assign after_left    = later_count > after_taken;
+
+    // Spares left in a bucket mean both served codes found one, so only a
+    // third code can still want them.
+    assign pass_next     = step_next && (!next_left || searchers != 2'd3);
+    assign pass_after    = pass_next && step_after && (!after_left || searchers != 2'd3);
+    assign passed        = 2'(pass_next) + 2'(pass_after);
+
+    always_comb begin
+        if (draining)
+            pops = !lower_found || top_count > (upper_found && top_count >= 2'd2 ? 2'd2 : 2'd1) ? 2'd0
+                 : upper_found && top_count == 2'd1 && later_count == 2'd1 ? 2'd2 : 2'd1;
+        else
+            pops = lower_found && !list_taken && top_count == 2'd1 ? 2'd1 : 2'd0;
+    end
+
+    always_comb begin
+        logic [CODE_BITS-1:0] popped [STACK];
+        for (int i = 0; i < STACK; i++)
+            popped[i] = i + int'(pops) < STACK ? stack[i + int'(pops)] : '0;
+        for (int i = 0; i < STACK; i++) begin
+            stack_next[i] = popped[i];
+            if (pass_next && next_left)
+                stack_next[i] = i == 0 ? next_bucket : popped[i-1];
+            if (pass_after && after_left) begin
+                if (i == 0)
+                    stack_next[i] = after_bucket;
+                else if (!(pass_next && next_left))
+                    stack_next[i] = popped[i-1];
+                else if (i == 1)
+                    stack_next[i] = next_bucket;
+                else
+                    stack_next[i] = popped[i-2];
+            end
+        end
+    end
 
     assign {pick_found, pick_index} = first_set(candidates);
 
@@ -300,6 +419,7 @@ module venrank_logic #(
             phase           <= IDLE;
             test_mode       <= 1'b0;
             count           <= '0;
+            result_code     <= CODE_BITS'(-LAG);
             swept           <= 1'b0;
             cal             <= 1'b0;
             stb             <= 1'b1;
@@ -329,8 +449,11 @@ module venrank_logic #(
                 CALIBRATE: begin
 
                     // sweep
-                    if (!swept)
-                        count <= count + 1'b1;
+                    // result_code runs LAG behind count
+                    if (!swept) begin
+                        count       <= count + 1'b1;
+                        result_code <= result_code + 1'b1;
+                    end
                     if (last_record)
                         swept <= 1'b1;
                     if (step_dac) begin
@@ -357,7 +480,7 @@ module venrank_logic #(
                         end
                     end
 
-                    // finish with the last empty codes served
+                    // finish once the last empty code is served
                     if (swept && left_over == '0) begin
                         cal <= 1'b0;
                         if (test_mode) begin
@@ -431,25 +554,36 @@ module venrank_logic #(
                 cal_flag              <= 1'b1;
             end
 
-            // two empty codes a rise
-            if (serving && lower_bit != '0) begin
-                if (lower_found) begin
-                    sel[lower_code]      <= lower_index;
-                    assigned[lower_code] <= 1'b1;
-                    used[lower_index]    <= 1'b1;
-                end else begin
-                    abandoned[lower_code] <= 1'b1;
+            // up to two spares a rise
+            for (int k = 1; k <= CODES; k++)
+                if (lower_found && lower_bit[k] || upper_found && upper_bit[k]) begin
+                    sel[k]      <= lower_bit[k] ? lower_pick : upper_pick;
+                    assigned[k] <= 1'b1;
                 end
-            end
-            if (serving && upper_bit != '0) begin
-                if (upper_found) begin
-                    sel[upper_code]      <= upper_pick;
-                    assigned[upper_code] <= 1'b1;
-                    used[upper_pick]     <= 1'b1;
-                end else begin
-                    abandoned[upper_code] <= 1'b1;
-                end
-            end
+            if (lower_found) used[lower_pick] <= 1'b1;
+            if (upper_found) used[upper_pick] <= 1'b1;
+            abandoned <= abandoned | give_up;
+        end
+    end
+
+    // =========================================================================
+    // Spare search state
+    // =========================================================================
+
+    always_ff @(posedge clk or negedge run) begin
+        if (!run) begin
+            next_bucket  <= CODE_BITS'(1);
+            after_bucket <= CODE_BITS'(2);
+            window_ready <= CODE_BITS'(FIRST_CODE - 1);
+            for (int i = 0; i < STACK; i++)
+                stack[i] <= '0;
+        end else if (phase == CALIBRATE) begin
+            next_bucket  <= next_bucket + CODE_BITS'(passed);
+            after_bucket <= after_bucket + CODE_BITS'(passed);
+            if (close_pending)
+                window_ready <= window_end(closed_code);
+            for (int i = 0; i < STACK; i++)
+                stack[i] <= stack_next[i];
         end
     end
 

@@ -12,7 +12,7 @@ XMSP  CLKS  clkb  VDD VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.7308 as=0.7
 
 * strobe gate
 * NAND (CLK, STB) is the input gate of both pins, and two stages put CLKC
-* 110 to 200 ps after the CLK rise across the corners.
+* 75 to 130 ps after the CLK rise across the corners.
 XMGN1 cg1   CLK   VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XMGN2 cpb   STB   cg1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XMGP1 cpb   CLK   VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

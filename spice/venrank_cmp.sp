@@ -18,7 +18,8 @@ XMSP  clk  clkn VDD  VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.36
 * The narrowest lvt device at L = 0.15 um has a 0.70 V threshold at ss -40 C and
 * carries about 1 uA at the 0.74 V bottom tap, so it cannot decide in time. At
 * L = 0.35 um the threshold is 130 mV lower, and three times the minimum width
-* brings the bottom-tap decision near 1 ns there. W = 0.84 um left 0.2 ns.
+* brings the bottom-tap decision near 1 ns there. At W = 0.84 um the margin
+* on the 1.5 ns limit was only 0.2 ns.
 XM1   dp   INP  tail VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XM2   dn   INN  tail VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.35 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 * tail stays in triode and sets no current limit
@@ -41,10 +42,11 @@ XM8   ln   clk  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 * kickback neutralisers
 * The channel of each dummy vanishes as the strobe rises while the channel of
 * the input device forms, so most of the charge drawn from the input returns.
-* Equal gate area tracks the input device's channel charge over the input
-* range, and the minimum width keeps the added overlap small.
-XMD1  clk  INP  clk  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD2  clk  INN  clk  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1.00 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A gate area close to the input device's tracks its channel charge over the
+* input range. L was set on the array kickback bench, and the minimum width
+* keeps the added overlap small.
+XMD1  clk  INP  clk  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD2  clk  INN  clk  VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output inverters
 * lp falls when INP is above INN, so OUTP is the inverse of lp

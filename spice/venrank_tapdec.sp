@@ -10,12 +10,10 @@
 * ==============================================================================
 * select driver
 * ==============================================================================
-* A select change lands while the comparators decide, and whatever charge the switches
-* couple into the taps moves their references. The n and p gates therefore swing at the
-* same moment: ON through one inverter and ONB through an always-on pass gate, both
-* from the same node, so the native and pfet charges cancel on the taps.
+* ON comes through one inverter and ONB through an always-on pass gate from the same
+* node, so the n and p gates of a switch swing together.
 .subckt venrank_tapdec_select IN ON ONB VDD VSS wn=8 wp=16 wcn=12 wcp=24 wtn=12 wtp=24
-* input inverter and buffer
+* input inverter and buffer, about 2 fF on IN
 Xn0 a   IN  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp0 a   IN  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xn1 b   a   VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -35,19 +33,19 @@ Xp4 ONB VSS c   VDD sky130_fd_pr__pfet_01v8 w={wtp} l=0.15 ad={wtp*0.29} as={wtp
 * ==============================================================================
 * switches
 * ==============================================================================
-* The pfet has the native's width. At 0.9 V both couple about 1 fC a micron of gate
-* charge into each side when they switch, so equal widths cancel.
+* Each edge of a fine select couples up to about 0.9 fC a micron of native width into
+* each of nine taps, so the fine switches are kept as small as DAC settling allows.
 
-* tap side is A
+* tap side is A, about 75 ohm worst case
 .subckt venrank_tapdec_fine A B ON ONB VDD VSS
-Xn A ON B VSS sky130_fd_pr__nfet_03v3_nvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-Xp A ONB B VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+Xn A ON B VSS sky130_fd_pr__nfet_03v3_nvt w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ conducts over the whole range
+Xp A ONB B VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16  $ shortest lvt pfet, adds at the top
 .ends venrank_tapdec_fine
 
-* group side is A
+* group side is A, about 40 ohm worst case
 .subckt venrank_tapdec_coarse A B ON ONB VDD VSS
-Xn A ON B VSS sky130_fd_pr__nfet_03v3_nvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-Xp A ONB B VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+Xn A ON B VSS sky130_fd_pr__nfet_03v3_nvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32  $ twice the fine width, one in series per path
+Xp A ONB B VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74  $ half the native, as in the fine switch
 .ends venrank_tapdec_coarse
 
 * ==============================================================================
@@ -61,7 +59,7 @@ Xp A ONB B VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=61
 + SELF0 SELF1 SELF2 SELF3 SELF4 SELF5 SELF6 SELF7 SELF8
 + VDD VSS
 
-* fine selects, each driving nine switches
+* fine selects, each driving nine switches (about 0.6 pF on ON, 0.4 pF on ONB)
 Xself0 SELF0 fine0 fineb0 VDD VSS venrank_tapdec_select wn=8 wp=16 wcn=12 wcp=24 wtn=12 wtp=24
 Xself1 SELF1 fine1 fineb1 VDD VSS venrank_tapdec_select wn=8 wp=16 wcn=12 wcp=24 wtn=12 wtp=24
 Xself2 SELF2 fine2 fineb2 VDD VSS venrank_tapdec_select wn=8 wp=16 wcn=12 wcp=24 wtn=12 wtp=24
@@ -72,7 +70,7 @@ Xself6 SELF6 fine6 fineb6 VDD VSS venrank_tapdec_select wn=8 wp=16 wcn=12 wcp=24
 Xself7 SELF7 fine7 fineb7 VDD VSS venrank_tapdec_select wn=8 wp=16 wcn=12 wcp=24 wtn=12 wtp=24
 Xself8 SELF8 fine8 fineb8 VDD VSS venrank_tapdec_select wn=8 wp=16 wcn=12 wcp=24 wtn=12 wtp=24
 
-* coarse selects
+* coarse selects, one switch each
 Xselc0 SELC0 coarse0 coarseb0 VDD VSS venrank_tapdec_select wn=4 wp=8 wcn=6 wcp=12 wtn=6 wtp=12
 Xselc1 SELC1 coarse1 coarseb1 VDD VSS venrank_tapdec_select wn=4 wp=8 wcn=6 wcp=12 wtn=6 wtp=12
 Xselc2 SELC2 coarse2 coarseb2 VDD VSS venrank_tapdec_select wn=4 wp=8 wcn=6 wcp=12 wtn=6 wtp=12

@@ -36,7 +36,28 @@ behaviour to show.
 The table below lists the figures measured so far. Each names the run that made it and
 whether it comes from the schematic, an extracted layout or the model.
 
-RESULTS_TABLE
+Figures from the `full` bench come from `signoff sim signoff/venrank.toml full --corner tt`
+on the committed deck (2.5 mV ramp). The block figures come from `signoff sim` runs of the
+block benches named in the table. Every figure is schematic, since no layout or model
+exists yet.
+
+| figure | value | run | source |
+|---|---|---|---|
+| missing codes after calibration, tt | 0 | full, tt, nominal | schematic |
+| narrowest code width, tt | 17.5 mV | full, tt, nominal | schematic |
+| calibration time | 90 cycles (446 ns) | full, tt, nominal | schematic |
+| CAL_FLAG after calibration | low (0 V) | full, tt, nominal | schematic |
+| power, normal mode, 200 MS/s, ladder included, logic excluded | 0.881 mW | full, tt, nominal | schematic |
+| decision time at 5 mV, comparator 0 (lowest tap) | 0.51 to 1.03 ns | decide, every corner at -40 and 85 C | schematic |
+| decision time at 5 mV, comparator 63 (highest tap) | 0.33 to 0.62 ns | decide, every corner at -40 and 85 C | schematic |
+| comparator offset sigma | 11.4 to 14.3 mV | cmp_offset, every corner, seeds 1 and 2 | schematic |
+| ladder T0, T80, step | 0.70249 V, 1.0975 V, 4.938 mV (tt); 0.70223 V, 1.0978 V, 4.944 mV (slow_cold); 0.70283 V, 1.0972 V, 4.929 mV (fast_hot) | ladder | schematic |
+| ladder power | 0.193 mW (tt) | ladder, tt | schematic |
+| tap error from resistor mismatch, mid tap | 0.096 mV rms | ladder, tt, seeds 1 to 10 | schematic |
+| switch resistance over 0.70 to 1.10 V, worst | VIN 29.0, VDAC 92.2, fine 84.8, coarse 42.4 ohm | switch_ron, fast_hot at 1.71 V | schematic |
+| DAC lag in an ascending sweep, code presented on the CLK fall | -0.61 mV mean, 0.09 mV worst (tau 1.33 ns) | dac_lag, slow_cold, sel_delay 2.85 ns | schematic |
+| sampler f3dB through 50 ohm | 0.58 GHz (tt), 0.54 GHz (slow_cold), 0.64 GHz (fast_hot) | sampler_bw | schematic |
+| switch opening to comparator strobe | 127 ps (tt), 157 ps (slow_cold), 102 ps (fast_hot) | strobe (t_stb0 less t_open) | schematic |
 
 ## 3 Use
 

@@ -1,0 +1,111 @@
+# venrank datasheet
+
+## 1 Description
+
+venrank is a 4-bit, 200 MS/s flash ADC hard macro for SKY130. Sixty-four minimum-size
+StrongARM comparators sample one held input. At reset release one ascending sweep of the
+ladder DAC records each comparator's first trip, keeps the comparator nearest each of the
+15 code thresholds and powers the other 49 down. A counting encoder adds the 15 kept
+outputs, so DOUT never depends on which comparator serves which code. The approach follows
+"Digital Calibration Incorporating Redundancy of Flash ADCs" (Flynn, Donovan and Sattler,
+sections II and V).
+
+Every figure below names the run that made it and whether it comes from the schematic, an
+extracted layout or the model. No layout and no model exist yet, so every figure is
+schematic.
+
+## 2 Pins
+
+The macro has the pins below.
+
+| pin        | direction | function |
+|------------|-----------|----------|
+| VIN        | in        | analog input, 0.740 to 1.060 V |
+| REFHI      | in        | ladder top, 1.10 V from a reference buffer |
+| REFLO      | in        | ladder bottom, 0.70 V from a reference buffer |
+| CLK        | in        | conversion clock, 200 MHz; low tracks, high compares |
+| RST_N      | in        | reset, active low; its release starts calibration |
+| TEST       | in        | test mode, latched at reset release |
+| DOUT[3:0]  | out       | output code, on the third CLK rise after the sample |
+| CAL_DONE   | out       | high once calibration has finished |
+| CAL_FLAG   | out       | high when a code had no candidate within half an LSB |
+| SDO        | out       | serial trip codes in test mode |
+| SDO_EN     | out       | high while SDO carries the dump |
+| VDD, VSS   | supply    | 1.71 to 1.89 V |
+
+## 3 Operation
+
+### 3.1 Conversion
+
+The sampling switch tracks VIN while CLK is low and opens on the CLK rise. The enabled
+comparators are strobed about 130 ps after the switch opens, and their SR latches hold each
+decision through the next precharge. The engine captures the 15 kept outputs on the next
+CLK rise, adds them in two stages and presents DOUT on the third rise after the sample.
+
+### 3.2 Calibration
+
+While RST_N is low every comparator is enabled and the nominal comparators (c = 4k) serve
+the codes, so the macro converts uncalibrated. Reset release is synchronised in two flops.
+The engine then switches the sampler to the DAC, dwells three cycles on code 0 and steps the
+DAC from 0.700 to 1.100 V, one 5 mV code a cycle, presenting each code on the CLK fall.
+Each comparator's first trip is recorded. For code k the candidate whose trip lies nearest
+V_k within half an LSB is kept. A code with no candidate raises CAL_FLAG and takes the
+nearest unused comparator with a valid trip code. Calibration ends 90 cycles after reset
+release, when the kept 15 are enabled and CAL_DONE rises.
+
+### 3.3 Test mode
+
+With TEST high at reset release the same sweep runs with every comparator enabled. The
+strobe then stops and SDO shifts out the 64 trip codes, 7 bits each, comparator 0 and the
+most significant bit first, while SDO_EN is high (448 cycles). A code of 0 means a trip at
+or below the bottom tap, and 127 means no trip. Dropping TEST after the dump applies the
+selection. Every other change of TEST is ignored until the next reset release.
+
+## 4 Characteristics
+
+The table below lists the figures measured so far. Runs are named as bench, corner and
+mismatch seed (nominal where none), and each was made by `signoff sim` on the schematic.
+
+| figure | value | run | source |
+|---|---|---|---|
+| missing codes after calibration, tt | 0 | full, tt, nominal | schematic |
+| narrowest code width, tt | 17.5 mV | full, tt, nominal | schematic |
+| calibration time | 90 cycles (446 ns) | full, tt, nominal | schematic |
+| CAL_FLAG after calibration | low (0 V) | full, tt, nominal | schematic |
+| power, normal mode, 200 MS/s, ladder included, logic excluded | 0.881 mW | full, tt, nominal | schematic |
+| decision time at 5 mV, comparator 0 (lowest tap) | 0.51 to 1.03 ns | decide, every corner at -40 and 85 C | schematic |
+| decision time at 5 mV, comparator 63 (highest tap) | 0.33 to 0.62 ns | decide, every corner at -40 and 85 C | schematic |
+| comparator offset sigma | 11.4 to 14.3 mV | cmp_offset, every corner, seeds 1 and 2 | schematic |
+| ladder T0, T80, step | 0.70249 V, 1.0975 V, 4.938 mV (tt); 0.70223 V, 1.0978 V, 4.944 mV (slow_cold); 0.70283 V, 1.0972 V, 4.929 mV (fast_hot) | ladder | schematic |
+| ladder power | 0.193 mW (tt) | ladder, tt | schematic |
+| tap error from resistor mismatch, mid tap | 0.096 mV rms | ladder, tt, seeds 1 to 10 | schematic |
+| switch resistance over 0.70 to 1.10 V, worst | VIN 29.0, VDAC 92.2, fine 84.8, coarse 42.4 ohm | switch_ron, fast_hot at 1.71 V | schematic |
+| DAC lag in an ascending sweep, code presented on the CLK fall | -0.61 mV mean, 0.09 mV worst (tau 1.33 ns) | dac_lag, slow_cold, sel_delay 2.85 ns | schematic |
+| sampler f3dB through 50 ohm | 0.58 GHz (tt), 0.54 GHz (slow_cold), 0.64 GHz (fast_hot) | sampler_bw | schematic |
+| switch opening to comparator strobe | 127 ps (tt), 157 ps (slow_cold), 102 ps (fast_hot) | strobe (t_stb0 less t_open) | schematic |
+
+## 5 Limitations
+
+The sampler's bandwidth through the bench's 50 ohm source is 0.54 GHz at slow_cold against
+the plan's 1 GHz, because 50 ohm and the 3 pF hold capacitor alone give about 0.9 GHz at
+the high capacitance corner.
+
+The comparator's lvt input pair is W 1.26 um, L 0.35 um rather than the minimum size.
+At 0.42 um by 0.15 um the device's threshold at ss and -40 C is 0.70 V, so the bottom
+comparator at 0.74 V carried about 1 uA and did not decide within 2 ns. The larger pair
+gives 1.03 ns there, and an offset sigma of 11 to 14 mV instead of 31 to 40 mV, so the
+design point of minimum-size latches is not met yet. Offsets also carry a systematic part
+of up to 16 mV that depends on the impedance behind INP and INN. The charge of the
+kickback neutralisers returns at the strobe edge while the pair draws charge through the
+integration. Calibration removes it as long as it is the same with 64 and with 15
+comparators strobed, which the trips bench is meant to show.
+
+An input within about 2 uV of a comparator's trip point at slow_cold resolves only just
+before the capture on the CLK fall, and its latch output reads mid-rail (0.58 to 1.07 V) at
+that instant. In one earlier run both comparator outputs were unresolved at the capture,
+and the SR latch kept its previous value. The engine's input bridge then reads Q against
+half the supply, so DOUT at such an input is k - 1 or k for the transition k concerned,
+and never an unknown value.
+
+The trips bench, the 250 MS/s bench and the model are not
+run in CI, and the rows that need them stand in `signoff/pending`.
