@@ -146,9 +146,12 @@ none, and the test or run that covers it.
      - Eight empty windows whose spares lie three comparators away take 98 cycles from reset
        release, and the logic testbench exempted its large-offset case from the limit.
      - moderate
-     - The spare search is bounded so that every case fits within 96 cycles, and every
-       testbench case is held to the limit.
-     - Logic testbench, eight-empty-window and large-offset cases.
+     - Every empty code now searches outward from V_k at once, one ring a step, as the
+       sweep closes windows, and two codes are served a rise. The worst trip set found
+       (every trip at code 80) takes 96 cycles, and every testbench case is held to the
+       limit.
+     - Logic testbench: the eight-empty-window and ring-10 cases (90 cycles each), the
+       large-offset case, every trip at code 80 (96 cycles) and random trip sets.
    * - N5
      - Benches allowed 30 minutes a run while the plan's CPU budget gives 17 minutes for
        the trips run and over 30 for CI.

@@ -228,7 +228,7 @@ module venrank_logic #(
     logic [COMPARATORS-1:0] next_spares;
     logic [COMPARATORS-1:0] later_spares;
     logic [COMPARATORS-1:0] top_spares;
-    logic [1:0]             next_raw,  later_raw,  top_count;
+    logic [1:0]             next_raw,    later_raw,    top_count;
     logic [1:0]             next_count,  later_count;
     logic [INDEX_BITS-1:0]  next_first,  later_first,  top_first;
     logic [INDEX_BITS-1:0]  next_second, later_second, top_second;
@@ -317,7 +317,7 @@ module venrank_logic #(
 
     assign {next_raw,  next_first,  next_second}  = lowest_two(next_spares);
     assign {later_raw, later_first, later_second} = lowest_two(later_spares);
-    assign {top_count,   top_first,   top_second}   = stack[0] != '0 ? lowest_two(top_spares) : '0;
+    assign {top_count, top_first,   top_second}   = stack[0] != '0 ? lowest_two(top_spares) : '0;
     assign next_count  = step_next ? next_raw : 2'd0;
     assign later_count = step_after || (draining && stack[1] != '0) ? later_raw : 2'd0;
 
@@ -363,9 +363,9 @@ module venrank_logic #(
     end
 
     // Once draining, an empty stack means no valid unused trip is left.
-    assign give_up         = !draining ? '0 : !lower_found ? searching : !upper_found ? upper_bit : '0;
-    assign resolved        = (lower_found ? lower_bit : '0) | (upper_found ? upper_bit : '0) | give_up;
-    assign left_over       = unresolved & ~resolved;
+    assign give_up   = !draining ? '0 : !lower_found ? searching : !upper_found ? upper_bit : '0;
+    assign resolved  = (lower_found ? lower_bit : '0) | (upper_found ? upper_bit : '0) | give_up;
+    assign left_over = unresolved & ~resolved;
 
     // frontier and stack
     assign taken         = 2'(list_taken) + 2'(upper_found);
@@ -449,7 +449,6 @@ module venrank_logic #(
                 CALIBRATE: begin
 
                     // sweep
-                    // result_code runs LAG behind count
                     if (!swept) begin
                         count       <= count + 1'b1;
                         result_code <= result_code + 1'b1;
@@ -547,8 +546,8 @@ module venrank_logic #(
 
             // window closed on the last rise
             if (close_pending && pick_found) begin
-                sel[closed_code]      <= pick_index;
-                used[pick_index]      <= 1'b1;
+                sel[closed_code] <= pick_index;
+                used[pick_index] <= 1'b1;
             end else if (close_pending) begin
                 assigned[closed_code] <= 1'b0;
                 cal_flag              <= 1'b1;

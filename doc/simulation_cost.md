@@ -24,10 +24,28 @@ The trtol 7 setting was dropped, because a rejected step after d_cosim had advan
 Icarus with a time reversal. The configuration therefore runs KLU and the trapezoidal rule at
 trtol 1, about 9.5 s a cycle at tt. This is three times the plan's budget of 3 s a cycle.
 
+Whole runs give the cost a cycle with calibration (64 comparators strobed, about 99
+cycles) and normal mode (15 strobed) mixed. The table below gives the wall time of single
+ngspice runs, each on its own core while four to eight other simulations shared the
+machine. The debug deck is the `full` bench with a 10 mV ramp (143 cycles), which was kept
+under `build/` and not committed.
+
+| run                                            | cycles | wall s | s a cycle |
+|------------------------------------------------|--------|--------|-----------|
+| full, tt, nominal (2.5 mV ramp)                | 243    | 2885   | 11.9      |
+| debug deck, tt, nominal                        | 143    | 1246   | 8.7       |
+| debug deck, tt, seed 2                         | 143    | 1289   | 9.0       |
+| debug deck, slow_cold, seed 2                  | 143    | 1467   | 10.3      |
+| debug deck, fast_hot, seed 2                   | 143    | 1194   | 8.4       |
+
+The two modes were not measured apart. The array alone costs 7.8 s a cycle with 64
+comparators strobed at both tt and slow_cold (decide bench, 35 cycles).
+
 ## 2 Consequences for CI
 
-At 9.5 s a cycle the `full` bench (243 cycles) takes about 40 CPU minutes at tt. CI runs it
-seven times (typical, then two mismatch seeds at each corner), alongside six `decide` runs.
-The `trips` bench (about 780 cycles, 448 of them in the dump) and the 250 MS/s bench would
-add over 8 CPU hours, so they are make targets (`make trips`, `make full250`) outside CI, and
-the rows that need them stand in `signoff/pending`.
+Rows with mismatch samples run at the typical corner, so CI makes three `full` runs (nominal
+and seeds 1 and 2) beside six `decide` runs, and its length is set by one `full` run of
+about 45 minutes. The `trips` bench (about 780 cycles, 448 of them in the dump) and the
+250 MS/s bench would each take one to three hours a run, so they are make targets
+(`make trips`, `make full250`) outside CI, and the rows that need them stand in
+`signoff/pending`. Neither has been run on the whole circuit yet.
