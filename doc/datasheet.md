@@ -69,12 +69,13 @@ mismatch seed (nominal where none), and each was made by `signoff sim` on the sc
 | figure | value | run | source |
 |---|---|---|---|
 | missing codes after calibration, tt | 0 | full, tt, nominal | schematic |
-| narrowest code width, tt | 17.5 mV | full, tt, nominal | schematic |
+| narrowest code width, tt | 15.0 mV | full, tt, nominal | schematic |
+| missing codes and calibration time with mismatch | 0 codes, 90 cycles (narrowest code 7.5 and 12.5 mV) | full, tt, seeds 1 and 2 | schematic |
 | calibration time | 90 cycles (446 ns) | full, tt, nominal | schematic |
 | CAL_FLAG after calibration | low (0 V) | full, tt, nominal | schematic |
-| power, normal mode, 200 MS/s, ladder included, logic excluded | 0.881 mW | full, tt, nominal | schematic |
-| decision time at 5 mV, comparator 0 (lowest tap) | 0.51 to 1.03 ns | decide, every corner at -40 and 85 C | schematic |
-| decision time at 5 mV, comparator 63 (highest tap) | 0.33 to 0.62 ns | decide, every corner at -40 and 85 C | schematic |
+| power, normal mode, 200 MS/s, ladder included, logic excluded | 0.885 mW | full, tt, nominal | schematic |
+| decision time at 5 mV, comparator 0 (lowest tap) | 0.50 to 1.03 ns | decide, every corner at -40 and 85 C (CI run) | schematic |
+| decision time at 5 mV, comparator 63 (highest tap) | 0.34 to 0.63 ns | decide, every corner at -40 and 85 C (CI run) | schematic |
 | comparator offset sigma | 11.4 to 14.3 mV | cmp_offset, every corner, seeds 1 and 2 | schematic |
 | ladder T0, T80, step | 0.70249 V, 1.0975 V, 4.938 mV (tt); 0.70223 V, 1.0978 V, 4.944 mV (slow_cold); 0.70283 V, 1.0972 V, 4.929 mV (fast_hot) | ladder | schematic |
 | ladder power | 0.193 mW (tt) | ladder, tt | schematic |

@@ -44,8 +44,8 @@ comparators strobed at both tt and slow_cold (decide bench, 35 cycles).
 ## 2 Consequences for CI
 
 Rows with mismatch samples run at the typical corner, so CI makes three `full` runs (nominal
-and seeds 1 and 2) beside six `decide` runs, and its length is set by one `full` run of
-about 45 minutes. The `trips` bench (about 780 cycles, 448 of them in the dump) and the
+and seeds 1 and 2) beside six `decide` runs, and its length is set by one `full` run. A CI run on a clean clone of this
+revision took 2407 s in all, 2402 s of it in the specification check. The `trips` bench (about 780 cycles, 448 of them in the dump) and the
 250 MS/s bench would each take one to three hours a run, so they are make targets
 (`make trips`, `make full250`) outside CI, and the rows that need them stand in
 `signoff/pending`. Neither has been run on the whole circuit yet.
