@@ -7,10 +7,10 @@ CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
 RTL     := rtl/venrank_logic.sv rtl/venrank_cosim.sv
-VVP     := build/rtl/venrank_cosim.vvp build/rtl/trips_search.vvp
+VVP     := build/rtl/venrank_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl full full250 trips test check clean
+.PHONY: all rtl full full250 trips cost crossings test check clean
 
 # whole circuit at typical
 all: full
@@ -21,10 +21,6 @@ build/rtl/venrank_cosim.vvp: $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/venrank_cosim.sv rtl/venrank_logic.sv
 
-build/rtl/trips_search.vvp: benches/trips_search.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -s trips_cosim -o $@ $<
-
 full: rtl
 	$(SIGNOFF) sim signoff/venrank.toml full --corner $(CORNER) --out build/work/full -j $(JOBS)
 
@@ -33,7 +29,17 @@ full250: rtl
 	$(SIGNOFF) sim benches/long.toml full250 --corner slow_cold --out build/work/full250 -j $(JOBS)
 
 trips: rtl
-	$(SIGNOFF) sim benches/long.toml trips --corner $(CORNER) --out build/work/trips -j $(JOBS)
+	$(SIGNOFF) sim signoff/venrank.toml trips --corner $(CORNER) --out build/work/trips -j $(JOBS)
+
+# CPU seconds a strobed whole-circuit cycle at slow_cold
+cost: rtl
+	$(SIGNOFF) sim benches/long.toml cost --corner slow_cold --out build/work/cost
+
+# block benches at the crossings of the specification's ranges, once
+CROSSINGS := fast_hot_low_vdd,fast_rc_high,slow_rc_low
+crossings:
+	$(SIGNOFF) sim benches/crossings.toml ladder switch_ron dac_lag sampler_bw sampler_timing strobe decide \
+		--corner $(CROSSINGS) --out build/work/crossings -j $(JOBS)
 
 # what CI runs
 test: rtl

@@ -375,8 +375,10 @@ while c < count
   alter vin$&c dc = level
   let c = c + 1
 end
+* ngspice passes over some pauses when the print step is 20 ps, so the step is
+* 50 ps and every pause is checked.
 let stop_time = 5*steps*1e-9
-tran 20p $&stop_time
+tran 50p $&stop_time
 
 let c = 0
 while c < count
@@ -388,6 +390,11 @@ end
 let step = 0
 while step < steps
   let last = length(time) - 1
+  let pause = (5*step + 3)*1e-9
+  if abs(time[last] - pause) > 1e-12
+    echo "error: the transient passed over the pause at $&pause s"
+    quit 1
+  end
   let rail = v(vpwr)[last]
   let c = 0
   while c < count

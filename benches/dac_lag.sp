@@ -42,9 +42,9 @@ xtapdec
 
 xsampler vin vdac vs avdd clks avdd 0 venrank_sampler
 
-* STB low keeps CLKC low, so the array is a load held in reset and its kickback is
-* left out of this figure.
-xclkbuf clk 0 clks clkc avdd 0 venrank_clkbuf
+* The comparators are disabled, so the array is a load that takes no strobe and its
+* kickback is left out of this figure.
+xclkbuf clk avdd clks clkc avdd 0 venrank_clkbuf
 
 * ==============================================================================
 * comparator array as the load on VS and on the taps
@@ -56,10 +56,10 @@ xarray vs
 + t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55
 + t56 t57 t58 t59 t60 t61 t62 t63 t64 t65 t66 t67 t68 t69 t70 t71
 + clkc
-+ avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd
-+ avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd
-+ avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd
-+ avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd avdd
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
 + q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47
@@ -112,7 +112,8 @@ let tap[8] = v(t38)[0]
 let tap[9] = v(t39)[0]
 let tap[10] = v(t40)[0]
 
-* code n is held at the CLK rise 2.5 + 5 (n - 27) ns, on a 20 ps grid
+* code n is held at the CLK rise 2.5 + 5 (n - 27) ns, on a 20 ps grid, and read
+* 0.8 ns later, once the switch is open and VS has settled
 let lag = vector(10)
 let pedestal = vector(10)
 let early = vector(10)
@@ -121,7 +122,7 @@ let k = 0
 while k < 10
   let n = 31 + k
   let opened = (2.5n + 5n * (n - 27)) / 20p
-  let held = v(vs)[opened + 25]
+  let held = v(vs)[opened + 40]
   let lag[k] = (tap[n - 30] - held) * 1000
   let pedestal[k] = (held - v(vs)[opened]) * 1000
   let early[k] = tap[n - 30] - v(vs)[opened - 110]
@@ -135,6 +136,8 @@ let lag_max_mv = vecmax(lag)
 let pedestal_mv = mean(pedestal[2,9])
 
 * settling time constant from the mean error 0.3 ns and 1.3 ns into the track
+* It holds only for a code presented before the CLK fall (sel_delay under 2.5 ns),
+* since with a later code the first point falls before the step.
 let tau_ns = 1 / ln(mean(early[2,9]) / mean(late[2,9]))
 echo "lag_mv = $&lag_mv"
 echo "lag_max_mv = $&lag_max_mv"

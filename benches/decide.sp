@@ -1,4 +1,4 @@
-decide: decision time of comparators 0 and 63 at 5 mV above their own trip points
+decide: decision time of comparators 0 and 63 at 5 mV either side of their trips
 * ------------------------------------------------------------------------------
 * decide.sp  array decision time, energy and trip bisection
 * ------------------------------------------------------------------------------
@@ -152,12 +152,13 @@ xhold    inp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=49.6
 * cycle 1 tests comparator 63 at level63. The transient pauses at each capture
 * (the CLK falls at 3 and 8 ns into the step), reads Q, sets the next levels
 * and resumes, so a single operating point serves the whole run and every
-* comparator sees the cycle history of normal operation. Steps 12 to 17 time
-* both comparators at 5 mV above their trips, preset both latches low and time
-* Q, and take the energy of a steady cycle with 64 and with 15 enabled.
+* comparator sees the cycle history of normal operation. Steps 12 to 16 time
+* both signs of both comparators 5 mV from their trips and take the energy of
+* a steady cycle with 64 and with 15 enabled.
 * Measures print to /dev/null so that only the figures at the end are printed.
 .control
-save clk clks clkc q0 q1 q63 vpwr xarray.op0 xarray.op63 xarray.xc0.clk xarray.xc1.clk xarray.xc31.clk xarray.xc63.clk varr#branch
+save clk clks clkc q0 q1 q63 vpwr xarray.op0 xarray.on0 xarray.op63 xarray.on63
+save xarray.xc0.clk xarray.xc1.clk xarray.xc31.clk xarray.xc63.clk varr#branch
 
 let steps    = 12
 let lo       = vector(2)
@@ -172,32 +173,51 @@ let reads    = vector(2)
 let unresolved = 0
 
 * figures
-let trip0_mv      = 0
-let trip63_mv     = 0
-let t_low_ns      = 0
-let t_high_ns     = 0
-let tq_low_ns     = 0
-let tq_high_ns    = 0
-let skew_ps       = 0
-let clkc_delay_ps = 0
-let clks_delay_ps = 0
-let energy_fj     = 0
-let energy_15_fj  = 0
+let trip0_mv        = 0
+let trip63_mv       = 0
+let t_low_ns        = 0
+let t_high_ns       = 0
+let t_low_above_ns   = 0
+let t_low_below_ns   = 0
+let t_high_above_ns  = 0
+let t_high_below_ns  = 0
+let tq_low_ns       = 0
+let tq_high_ns      = 0
+let skew_ps         = 0
+let clkc_delay_ps   = 0
+let clks_delay_ps   = 0
+let energy_fj       = 0
+let energy_15_fj    = 0
 
 * pauses
+* ngspice passes over some pauses when the print step is 20 ps, so each pause
+* is checked against the time it was set for.
+let pauses = vector(2*steps + 5)
 let step = 0
 while step < steps
-  let pause = (10*step + 3)*1e-9
-  stop when time = $&pause
-  let pause = (10*step + 8)*1e-9
-  stop when time = $&pause
+  let k = 2*step
+  let pauses[k] = (10*step + 3)*1e-9
+  let k = 2*step + 1
+  let pauses[k] = (10*step + 8)*1e-9
   let step = step + 1
 end
-stop when time = 128n
-stop when time = 133n
-stop when time = 138n
-stop when time = 148n
-stop when time = 163.5n
+let k = 2*steps
+let pauses[k] = 123n
+let k = k + 1
+let pauses[k] = 128n
+let k = k + 1
+let pauses[k] = 133n
+let k = k + 1
+let pauses[k] = 138n
+let k = k + 1
+let pauses[k] = 163.5n
+let count = 0
+while count < length(pauses)
+  let pause = pauses[count]
+  stop when time = $&pause
+  let count = count + 1
+end
+let count = 0
 
 let level = (lo[0] + hi[0])/2
 alter vlevel0 dc = level
@@ -210,9 +230,19 @@ let step = 0
 while step < steps
   let mid = (lo + hi)/2
   let last = length(time) - 1
+  if abs(time[last] - pauses[count]) > 1e-12
+    echo "error: the transient passed over a pause"
+    quit 1
+  end
+  let count = count + 1
   let reads[0] = v(q0)[last]
   resume
   let last = length(time) - 1
+  if abs(time[last] - pauses[count]) > 1e-12
+    echo "error: the transient passed over a pause"
+    quit 1
+  end
+  let count = count + 1
   let reads[1] = v(q63)[last]
   let rail = v(vpwr)[last]
   let c = 0
@@ -230,14 +260,20 @@ while step < steps
     end
     let c = c + 1
   end
-  let next = (lo + hi)/2
-  if step = steps - 1
-    let next = next + 0.005
+  if step < steps - 1
+    let next = (lo + hi)/2
+    let level = next[0]
+    alter vlevel0 dc = level
+    let level = next[1]
+    alter vlevel63 dc = level
   end
-  let level = next[0]
-  alter vlevel0 dc = level
-  let level = next[1]
-  alter vlevel63 dc = level
+  if step = steps - 1
+    let trip = (lo + hi)/2
+    let level = trip[0] - 0.005
+    alter vlevel0 dc = level
+    let level = trip[0] + 0.005
+    alter vlevel63 dc = level
+  end
   resume
   let step = step + 1
 end
@@ -248,44 +284,94 @@ if stuck > 0
   quit 1
 end
 echo "unresolved test decisions: $&unresolved"
-let trip = (lo + hi)/2
 
-* step 12 runs at 5 mV above both trips; then preset both latches low
-let level = trip[0] - 0.005
-alter vlevel0 dc = level
-alter vlevel63 dc = level
-resume
-
-* step 13 must leave Q0 low at 5 mV below its trip
-let last = length(time) - 1
-let rail = v(vpwr)[last]
-if v(q0)[last] > 0.2*rail
-  echo "error: comparator 0 reads high at 5 mV below its trip"
-  quit 1
+* timed decisions
+* Each comparator is timed at 5 mV on either side of its trip, and every timed
+* decision follows a decision of the other sign in the cycle before, the case
+* in which a residue on dp and dn slows it most. The input sequence is:
+*   step 12 cycle 0  trip0 - 5 mV    comparator 0 low after a high
+*   step 12 cycle 1  trip0 + 5 mV    comparator 0 high after a low
+*   step 13 cycle 0  trip63 + 5 mV   comparator 63 high after a low
+*   step 13 cycle 1  trip63 - 5 mV   comparator 63 low after a high
+* Each capture is checked, and Q0 and Q63 each rise from low in one of them.
+let expected = vector(4)
+let expected[0] = 0
+let expected[1] = 1
+let expected[2] = 1
+let expected[3] = 0
+let timed = 0
+while timed < 4
+  let last = length(time) - 1
+  if abs(time[last] - pauses[count]) > 1e-12
+    echo "error: the transient passed over a pause"
+    quit 1
+  end
+  let count = count + 1
+  let rail = v(vpwr)[last]
+  if timed < 2
+    let q = v(q0)[last]
+  else
+    let q = v(q63)[last]
+  end
+  let wrong = 0
+  if expected[timed] = 1
+    if q < 0.8*rail
+      let wrong = 1
+    end
+  else
+    if q > 0.2*rail
+      let wrong = 1
+    end
+  end
+  if wrong = 1
+    echo "error: a comparator decided the wrong way 5 mV from its trip (timed decision $&timed)"
+    quit 1
+  end
+  if timed = 1
+    let level = trip[1] + 0.005
+    alter vlevel0 dc = level
+    let level = trip[1] - 0.005
+    alter vlevel63 dc = level
+  end
+  if timed = 3
+    alter vlevel0 dc = 0.90
+    alter vlevel63 dc = 0.90
+  end
+  resume
+  let timed = timed + 1
 end
-resume
-
-* step 14 times Q at 5 mV above both trips
-let level = trip[0] + 0.005
-alter vlevel0 dc = level
-let level = trip[1] + 0.005
-alter vlevel63 dc = level
-resume
 
 * steps 15 and 16 at a steady 0.90 V input with 64 enabled, then with 15
 * enabled from the reset phase at 163.5 ns
-alter vlevel0 dc = 0.90
-alter vlevel63 dc = 0.90
-resume
+let last = length(time) - 1
+if abs(time[last] - pauses[count]) > 1e-12
+  echo "error: the transient passed over a pause"
+  quit 1
+end
 alter venrest dc = 0
 resume
 
+* A failed measure keeps the value it had, so each starts negative and is
+* checked below.
+let tlowbelow   = -1
+let tlowabove   = -1
+let thighabove  = -1
+let thighbelow  = -1
+let tqlow      = -1
+let tqhigh     = -1
+let tclkc      = -1
+let tclks      = -1
+let strobe0    = -1
+let strobe31   = -1
+let strobe63   = -1
 let rail = v(vpwr)[0]
 let half = rail/2
-meas tran tlow   trig v(clkc) val=$&half td=120n rise=1 targ v(xarray.op0)  val=$&half td=120n rise=1 > /dev/null
-meas tran thigh  trig v(clkc) val=$&half td=125n rise=1 targ v(xarray.op63) val=$&half td=125n rise=1 > /dev/null
-meas tran tqlow  trig v(clkc) val=$&half td=140n rise=1 targ v(q0)  val=$&half td=140n rise=1 > /dev/null
-meas tran tqhigh trig v(clkc) val=$&half td=145n rise=1 targ v(q63) val=$&half td=145n rise=1 > /dev/null
+meas tran tlowbelow  trig v(clkc) val=$&half td=120n rise=1 targ v(xarray.on0)  val=$&half td=120n rise=1 > /dev/null
+meas tran tlowabove  trig v(clkc) val=$&half td=125n rise=1 targ v(xarray.op0)  val=$&half td=125n rise=1 > /dev/null
+meas tran thighabove trig v(clkc) val=$&half td=130n rise=1 targ v(xarray.op63) val=$&half td=130n rise=1 > /dev/null
+meas tran thighbelow trig v(clkc) val=$&half td=135n rise=1 targ v(xarray.on63) val=$&half td=135n rise=1 > /dev/null
+meas tran tqlow  trig v(clkc) val=$&half td=125n rise=1 targ v(q0)  val=$&half td=125n rise=1 > /dev/null
+meas tran tqhigh trig v(clkc) val=$&half td=130n rise=1 targ v(q63) val=$&half td=130n rise=1 > /dev/null
 meas tran tclkc  trig v(clk) val=$&half td=120n rise=1 targ v(clkc) val=$&half td=120n rise=1 > /dev/null
 meas tran tclks  trig v(clk) val=$&half td=120n rise=1 targ v(clks) val=$&half td=120n rise=1 > /dev/null
 meas tran strobe0  when v(xarray.xc0.clk)=$&half td=120n rise=1 > /dev/null
@@ -294,11 +380,41 @@ meas tran strobe63 when v(xarray.xc63.clk)=$&half td=120n rise=1 > /dev/null
 meas tran charge64 integ i(varr) from=155.5n to=160.5n > /dev/null
 meas tran charge15 integ i(varr) from=170.5n to=175.5n > /dev/null
 
-* a disabled comparator takes no strobe and its Q stays low
+let times = vector(11)
+let times[0]  = tlowbelow
+let times[1]  = tlowabove
+let times[2]  = thighabove
+let times[3]  = thighbelow
+let times[4]  = tqlow
+let times[5]  = tqhigh
+let times[6]  = tclkc
+let times[7]  = tclks
+let times[8]  = strobe0
+let times[9]  = strobe31
+let times[10] = strobe63
+if vecmin(times) < 0
+  echo "error: a timing measure found no edge"
+  quit 1
+end
+* every output edge must come within the cycle it was timed in
+let edges = vector(6)
+let edges[0] = tlowbelow
+let edges[1] = tlowabove
+let edges[2] = thighabove
+let edges[3] = thighbelow
+let edges[4] = tqlow
+let edges[5] = tqhigh
+if vecmax(edges) > 2.4e-9
+  echo "error: a timed output edge came after the capture"
+  quit 1
+end
+
+* a disabled comparator takes no strobe and its Q holds
 meas tran disabled_strobe max v(xarray.xc1.clk) from=164n to=176n > /dev/null
-meas tran disabled_q      max v(q1)             from=164n to=176n > /dev/null
-if (disabled_strobe > 0.1*rail) | (disabled_q > 0.1*rail)
-  echo "error: comparator 1 is disabled but its strobe or Q rose"
+meas tran disabled_q_max  max v(q1)             from=164n to=176n > /dev/null
+meas tran disabled_q_min  min v(q1)             from=164n to=176n > /dev/null
+if (disabled_strobe > 0.1*rail) | (disabled_q_max - disabled_q_min > 0.1*rail)
+  echo "error: comparator 1 is disabled but its strobe rose or its Q moved"
   quit 1
 end
 
@@ -306,21 +422,35 @@ let strobes = vector(3)
 let strobes[0] = strobe0
 let strobes[1] = strobe31
 let strobes[2] = strobe63
-let trip0_mv[0]      = 1000*trip[0]
-let trip63_mv[0]     = 1000*trip[1]
-let t_low_ns[0]      = 1e9*tlow
-let t_high_ns[0]     = 1e9*thigh
-let tq_low_ns[0]     = 1e9*tqlow
-let tq_high_ns[0]    = 1e9*tqhigh
-let clkc_delay_ps[0] = 1e12*tclkc
-let clks_delay_ps[0] = 1e12*tclks
-let skew_ps[0]       = 1e12*(vecmax(strobes) - vecmin(strobes))
-let energy_fj[0]     = -1e15*charge64*rail/64
-let energy_15_fj[0]  = -1e15*charge15*rail/15
+let low_signs  = vector(2)
+let low_signs[0]  = tlowabove
+let low_signs[1]  = tlowbelow
+let high_signs = vector(2)
+let high_signs[0] = thighabove
+let high_signs[1] = thighbelow
+let trip0_mv[0]       = 1000*trip[0]
+let trip63_mv[0]      = 1000*trip[1]
+let t_low_above_ns[0]  = 1e9*tlowabove
+let t_low_below_ns[0]  = 1e9*tlowbelow
+let t_high_above_ns[0] = 1e9*thighabove
+let t_high_below_ns[0] = 1e9*thighbelow
+let t_low_ns[0]       = 1e9*vecmax(low_signs)
+let t_high_ns[0]      = 1e9*vecmax(high_signs)
+let tq_low_ns[0]      = 1e9*tqlow
+let tq_high_ns[0]     = 1e9*tqhigh
+let clkc_delay_ps[0]  = 1e12*tclkc
+let clks_delay_ps[0]  = 1e12*tclks
+let skew_ps[0]        = 1e12*(vecmax(strobes) - vecmin(strobes))
+let energy_fj[0]      = -1e15*charge64*rail/64
+let energy_15_fj[0]   = -1e15*charge15*rail/15
 echo "trip0_mv = $&trip0_mv"
 echo "trip63_mv = $&trip63_mv"
 echo "t_low_ns = $&t_low_ns"
 echo "t_high_ns = $&t_high_ns"
+echo "t_low_above_ns = $&t_low_above_ns"
+echo "t_low_below_ns = $&t_low_below_ns"
+echo "t_high_above_ns = $&t_high_above_ns"
+echo "t_high_below_ns = $&t_high_below_ns"
 echo "tq_low_ns = $&tq_low_ns"
 echo "tq_high_ns = $&tq_high_ns"
 echo "skew_ps = $&skew_ps"

@@ -48,5 +48,5 @@ set wr_vecnames
 run
 linearize v(clk) v(vin) v(rst_n) v(cal_done) v(cal_flag) v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(refhi) v(reflo) i(vvdd) i(vrefhi) i(vreflo)
 wrdata full.dat v(clk) v(vin) v(rst_n) v(cal_done) v(cal_flag) v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) v(refhi) v(reflo) i(vvdd) i(vrefhi) i(vreflo)
-rusage totcputime
+rusage trantime tranpoints
 .endc

@@ -150,11 +150,13 @@ module logic_tb;
             shown_code = 9 * coarse + fine;
         end
         held = cal === 1'b1 ? tap(shown_code) : vin;
+        // a disabled comparator takes no strobe and its latch keeps the last decision
         if (stb === 1'b1)
-            for (int c = 0; c < COMPARATORS; c++) begin
-                latch[c] <= #0.35 1'bx;
-                latch[c] <= #1.85 (en[c] === 1'b1 && held >= threshold[c]);
-            end
+            for (int c = 0; c < COMPARATORS; c++)
+                if (en[c] === 1'b1) begin
+                    latch[c] <= #0.35 1'bx;
+                    latch[c] <= #1.85 held >= threshold[c];
+                end
     end
 
     // =========================================================================

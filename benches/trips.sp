@@ -1,17 +1,18 @@
-venrank trips bench: bisected trips, TEST dump and calibrated transition levels
+venrank trips bench: bisected trips, TEST dump, calibrated transition levels and ramp
 * ------------------------------------------------------------------------------
-* trips.sp  one transient, one mismatch draw, three phases
+* trips.sp  one transient, one mismatch draw, four phases
 * ------------------------------------------------------------------------------
 .include ../spice/venrank_array.sp
 .include ../spice/venrank_logic.sp
 .include ../spice/venrank.sp
 
-.param period = 5n
-.param edge   = 50p
-.param stop   = {800*period}
+.param period   = 5n
+.param edge     = 50p
+.param release  = {81.25*period}
+.param test_off = {release + 250*period}
 
 * supplies and references, the references as from a buffer
-vvdd   vdd    0 {vdd}
+vvdd   vdd     0 {vdd}
 vrefhi refhi_s 0 {vrefhi}
 rrefhi refhi_s refhi 5
 vreflo reflo_s 0 {vreflo}
@@ -21,42 +22,193 @@ rreflo reflo_s reflo 5
 vclk   clk_s 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
 rclk   clk_s clk 50
 
+* TEST is latched at reset release and may fall at any point of the dump, so
+* both edges are fixed in time
+vrst   rst_n 0 pwl(0 0 {release} 0 {release+edge} {vdd})
+vtest  test  0 pwl(0 {vdd} {test_off} {vdd} {test_off+edge} 0)
+
+* input, moved by the control loop at each CLK fall with a 50 ps edge
+vfrom  from  0 dc 0.9
+vto    to    0 dc 0.9
+vat    at_ns 0 dc 0
+bvin   vin_s 0 v = v(from) + (v(to) - v(from))*min(1, max(0, (time - 1e-9*v(at_ns))/{edge}))
+rvin   vin_s vin 50
+
 xdut vin refhi reflo clk rst_n test dout0 dout1 dout2 dout3 cal_done cal_flag sdo sdo_en vdd 0 venrank
 
-* ------------------------------------------------------------------------------
-* search controller, bench side
-* ------------------------------------------------------------------------------
-asense [clk xdut.q0 xdut.q9 xdut.q18 xdut.q27 xdut.q36 xdut.q45 xdut.q54 xdut.q63
-+ dout0 dout1 dout2 dout3 sdo_en] [dclk dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dd0 dd1 dd2 dd3 dsen] sense
-* One threshold: a band would pass X to Icarus, and 1-X-0 is two CLK falls.
-.model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-
-asearch [dclk dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dd0 dd1 dd2 dd3 dsen]
-+ [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15 drst dtest dph0 dph1 dph2] search
-.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trips_search.vvp"]
-+ delay=10p
-
-adrive [dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15 drst dtest dph0 dph1 dph2]
-+ [c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 rst_n test phase0 phase1 phase2] drive
-.model drive dac_bridge out_low=0 out_high={vdd} t_rise={edge} t_fall={edge}
-
-* input DAC: 0.60 V plus 10 uV a code, through 50 ohm
-bvin vin_s 0 v = 0.60 + 10u/{vdd}*(v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5)
-+ + 64*v(c6) + 128*v(c7) + 256*v(c8) + 512*v(c9) + 1024*v(c10) + 2048*v(c11)
-+ + 4096*v(c12) + 8192*v(c13) + 16384*v(c14) + 32768*v(c15))
-rvin vin_s vin 50
-
-.tran 20p {stop} 0 200p
-.save v(clk) v(xdut.clkc) v(xdut.vs) v(sdo) v(sdo_en) v(refhi) v(reflo)
-+ v(dout0) v(dout1) v(dout2) v(dout3) v(phase0) v(phase1) v(phase2)
-+ v(xdut.q0) v(xdut.q9) v(xdut.q18) v(xdut.q27) v(xdut.q36) v(xdut.q45) v(xdut.q54) v(xdut.q63)
-
+* ==============================================================================
+* search control loop
+* ==============================================================================
+* The engine holds the one d_cosim instance that a deck can carry, so the
+* searches run here. The transient pauses at every CLK fall, where Q of the
+* last strobe and DOUT of the strobe three rises earlier are valid, reads them
+* and sets the next input. Probes p = 0 to 7 (comparator 9p) are bisected in
+* reset over 100 mV either side of their tap, nine rounds. After the dump the
+* 15 transition levels are bisected on DOUT over 60 mV either side of V_k,
+* nine rounds, and a 2.5 mV ramp follows. Every test is logged to tests.txt
+* as the time its input was set, its phase (1 probe, 5 level, 6 ramp), its
+* index and its level.
 .control
 set wr_singlescale
 set wr_vecnames
-run
-linearize
-wrdata trips.dat v(clk) v(xdut.clkc) v(xdut.vs) v(sdo) v(sdo_en) v(refhi) v(reflo) v(dout0) v(dout1) v(dout2) v(dout3) v(phase0) v(phase1) v(phase2) v(xdut.q0) v(xdut.q9) v(xdut.q18) v(xdut.q27) v(xdut.q36) v(xdut.q45) v(xdut.q54) v(xdut.q63)
-rusage totcputime
+save vdd clk xdut.clkc xdut.vs rst_n sdo sdo_en refhi reflo dout0 dout1 dout2 dout3 xdut.q0 xdut.q9 xdut.q18 xdut.q27 xdut.q36 xdut.q45 xdut.q54 xdut.q63
+shell rm -f tests.txt
+
+* A let ahead of the first analysis crashes ngspice in its HSPICE compatibility
+* mode (ngbehavior=hsa) with this circuit, so every variable is made at a pause
+* just before the first CLK fall. With a print step of 20 ps ngspice passes over
+* some pauses, so the step is 50 ps and every pause is checked.
+stop when time = 4n
+tran 50p 4575n 0 200p
+
+let cycle        = 5e-9
+let falls        = 915
+let probe_first  = 7
+let probe_tests  = 72
+let level_tests  = 135
+let ramp_tests   = 135
+let latency      = 4
+
+let plo = vector(8)
+let phi = vector(8)
+let p = 0
+while p lt 8
+  let plo[p] = 0.640 + 0.045*p
+  let phi[p] = 0.840 + 0.045*p
+  let p = p + 1
+end
+let llo = vector(15)
+let lhi = vector(15)
+let lhist = vector(level_tests)
+let c = 0
+while c lt 15
+  let llo[c] = 0.700 + 0.020*c
+  let lhi[c] = 0.820 + 0.020*c
+  let c = c + 1
+end
+let qs = vector(8)
+
+* pauses
+let k = 1
+while k lt falls
+  let pause = k*cycle
+  stop when time = $&pause
+  let k = k + 1
+end
+
+let target     = 0.9
+let probe_set  = -1
+let dump_seen  = 0
+let level_first = 0
+
+resume
+
+let k = 1
+while k lt falls
+  let last = length(time) - 1
+  let half = 0.5*v(vdd)[last]
+  let now = time[last]
+  if abs(now - k*cycle) gt 1e-12
+    echo "error: the pause at CLK fall $&k was passed over"
+    quit 1
+  end
+  let level = target
+  let test_phase = 0
+  let test_index = 0
+
+  * probe result of the last strobe
+  if probe_set ge 0
+    let qs[0] = v(xdut.q0)[last]
+    let qs[1] = v(xdut.q9)[last]
+    let qs[2] = v(xdut.q18)[last]
+    let qs[3] = v(xdut.q27)[last]
+    let qs[4] = v(xdut.q36)[last]
+    let qs[5] = v(xdut.q45)[last]
+    let qs[6] = v(xdut.q54)[last]
+    let qs[7] = v(xdut.q63)[last]
+    if qs[probe_set] gt half
+      let phi[probe_set] = target
+    else
+      let plo[probe_set] = target
+    end
+    let probe_set = -1
+  end
+
+  * next probe test
+  let j = k - probe_first
+  if (j ge 0) & (j lt probe_tests)
+    let p = j - 8*floor(j/8)
+    let level = (plo[p] + phi[p])/2
+    let probe_set = p
+    let test_phase = 1
+    let test_index = p
+  end
+  if j eq probe_tests
+    let level = 0.9
+  end
+
+  * the dump ends when SDO_EN falls
+  * A vector element inside a compound if condition reads as false, so the
+  * level of SDO_EN is taken first.
+  let sdo_high = v(sdo_en)[last] gt half
+  if (level_first eq 0) & (sdo_high eq 1)
+    let dump_seen = 1
+  end
+  if (level_first eq 0) & (dump_seen eq 1) & (sdo_high eq 0)
+    let level_first = k + 6
+  end
+
+  if level_first gt 0
+    * level result of the test set latency falls ago
+    let r = k - latency - level_first
+    if (r ge 0) & (r lt level_tests)
+      let dout_code = (v(dout0)[last] gt half) + 2*(v(dout1)[last] gt half) + 4*(v(dout2)[last] gt half) + 8*(v(dout3)[last] gt half)
+      let c = r - 15*floor(r/15)
+      if dout_code gt c
+        let lhi[c] = lhist[r]
+      else
+        let llo[c] = lhist[r]
+      end
+    end
+
+    * next level test, then the ramp
+    let j = k - level_first
+    if (j ge 0) & (j lt level_tests)
+      let c = j - 15*floor(j/15)
+      let level = (llo[c] + lhi[c])/2
+      let lhist[j] = level
+      let test_phase = 5
+      let test_index = c
+    end
+    let j = k - level_first - level_tests
+    if (j ge 0) & (j lt ramp_tests)
+      let level = 0.7325 + 0.0025*j
+      let test_phase = 6
+      let test_index = j
+    end
+  end
+
+  if test_phase gt 0
+    echo "$&now $&test_phase $&test_index $&level" >> tests.txt
+  end
+  let at_time = 1e9*now
+  alter vfrom dc = target
+  alter vto dc = level
+  alter vat dc = at_time
+  let target = level
+  resume
+  let k = k + 1
+end
+
+if level_first eq 0
+  echo "error: SDO_EN never rose and fell, so the dump did not end"
+  quit 1
+end
+if level_first + level_tests + ramp_tests + latency ge falls
+  echo "error: the dump ended too late for the level searches and the ramp"
+  quit 1
+end
+wrdata trips.dat v(clk) v(xdut.clkc) v(xdut.vs) v(rst_n) v(sdo) v(sdo_en) v(refhi) v(reflo) v(dout0) v(dout1) v(dout2) v(dout3) v(xdut.q0) v(xdut.q9) v(xdut.q18) v(xdut.q27) v(xdut.q36) v(xdut.q45) v(xdut.q54) v(xdut.q63)
+rusage trantime tranpoints
 .endc
 .end

@@ -52,6 +52,19 @@ def code_widths(levels, codes, count=CODES):
     return np.diff(first)
 
 
+def ramp_figures(levels, codes):
+    """Missing codes over all conversions, and the narrowest code on the rising part of the ramp."""
+    levels, codes = np.asarray(levels, float), np.asarray(codes, int)
+    rising = np.nonzero(np.diff(levels) > RAMP_STEP_MIN)[0]
+    ramp = np.arange(rising[0], rising[-1] + 2) if len(rising) else np.arange(0)
+    widths = code_widths(levels[ramp], codes[ramp]) if len(ramp) > 1 else np.array([np.nan])
+    return {
+        "missing_codes": missing_codes(codes),
+        "narrowest_code_mv": float(np.nanmin(widths) * 1e3) if np.isfinite(widths).any() else float("nan"),
+        "conversions": len(codes),
+    }
+
+
 def cal_cycles(time, clk, rst_n, cal_done, vdd):
     """CLK rises after RST_N rises, up to and including the one that raises CAL_DONE."""
     release = crossings(time, rst_n, vdd / 2)
@@ -92,18 +105,14 @@ def report(path, vdd):
     cycles, cal_time = cal_cycles(time, wave["v(clk)"], wave["v(rst_n)"], wave["v(cal_done)"], vdd)
     start = crossings(time, wave["v(cal_done)"], vdd / 2)[0]
     levels, codes = conversions(time, wave["v(clk)"], wave["v(vin)"], [wave[bit] for bit in bits], start, vdd)
-    rising = np.nonzero(np.diff(levels) > RAMP_STEP_MIN)[0]
-    ramp = np.arange(rising[0], rising[-1] + 2) if len(rising) else np.arange(0)
-    widths = code_widths(levels[ramp], codes[ramp]) if len(ramp) > 1 else np.array([np.nan])
+    ramp = ramp_figures(levels, codes)
     flag_volts = float(wave["v(cal_flag)"][-1])
     supplies = [(wave["v(vdd)"], wave["i(vvdd)"]), (wave["v(refhi)"], wave["i(vrefhi)"]), (wave["v(reflo)"], wave["i(vreflo)"])]
     rises = crossings(time, wave["v(clk)"], vdd / 2)
     rises = rises[rises > start]
     power = mean_power(time, supplies, rises[0], rises[-1])
     return {
-        "missing_codes": missing_codes(codes),
-        "narrowest_code_mv": float(np.nanmin(widths) * 1e3) if np.isfinite(widths).any() else float("nan"),
-        "conversions": len(codes),
+        **ramp,
         "cal_cycles": cycles,
         "cal_time_ns": cal_time * 1e9,
         "cal_flag": int(flag_volts > vdd / 2),

@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from .full import cal_cycles, ramp_figures
 from .search import dump_codes, placed_level
 from .taps import MeasurementError, tap_voltages
 from .trips import dnl_from_levels, dnl_uncalibrated, trip_error_steps
@@ -14,76 +15,127 @@ from .wave import at, crossings, logic, read_wrdata
 PROBED = [0, 9, 18, 27, 36, 45, 54, 63]
 PROBE_PHASE = 1
 LEVEL_PHASE = 5
-DONE_PHASE = 6
-DOUT_READ_PERIODS = 3.5
+RAMP_PHASE = 6
+TEST_COUNTS = {PROBE_PHASE: 72, LEVEL_PHASE: 135, RAMP_PHASE: 135}
+DOUT_LATENCY = 4
 WIDEST_BRACKET = 1e-3
 NOMINAL = [4 * code for code in range(1, 16)]
 
 
-def phase_of(wave, instants, vdd):
-    bits = [logic(wave["time"], wave[f"v(phase{bit})"], instants, vdd) for bit in range(3)]
+def read_tests(path):
+    """The control loop's test log: (time the input was set, phase, index) of every test."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"test log {path} can't be read: {error}") from None
+    try:
+        if any(len(row) != 4 for row in rows):
+            raise ValueError
+        tests = np.array([[float(row[0]), int(row[1]), int(row[2]), float(row[3])] for row in rows]).reshape(-1, 4)
+    except ValueError:
+        raise MeasurementError(f"test log {path} holds a line that is not time, phase, index and level") from None
+    counts = {phase: int(np.count_nonzero(tests[:, 1] == phase)) for phase in TEST_COUNTS}
+    if counts != TEST_COUNTS or len(tests) != sum(TEST_COUNTS.values()):
+        raise MeasurementError(f"test log {path} holds {counts} tests by phase, not {TEST_COUNTS}")
+    if np.any(np.diff(tests[:, 0]) <= 0):
+        raise MeasurementError(f"test log {path} does not run forward in time")
+    return tests[:, 0], tests[:, 1].astype(int), tests[:, 2].astype(int)
+
+
+def read_at(wave, name, instants, vdd):
+    """Logic levels against half the supply, as the control loop and the engine read them."""
+    if np.any(instants >= wave["time"][-1]):
+        raise MeasurementError(f"{int(np.count_nonzero(instants >= wave['time'][-1]))} reads of {name} fall after the end of the run")
+    return at(wave["time"], wave[name], instants) > vdd / 2
+
+
+def dout_at(wave, instants, vdd):
+    bits = [read_at(wave, f"v(dout{bit})", instants, vdd) for bit in range(4)]
     return sum(bit.astype(int) << index for index, bit in enumerate(bits))
 
 
-def report(path, vdd):
-    names = ["time", "v(clk)", "v(xdut.clkc)", "v(xdut.vs)", "v(sdo)", "v(sdo_en)", "v(refhi)", "v(reflo)",
-             *(f"v(dout{bit})" for bit in range(4)), *(f"v(phase{bit})" for bit in range(3)),
-             *(f"v(xdut.q{comparator})" for comparator in PROBED)]
-    wave = read_wrdata(path, names)
+def report(folder, vdd):
+    """Figures of a trips run, and a note for each figure that could not be taken.
+
+    Each group of figures is taken on its own, so that one failed read or search
+    leaves the others standing; the row of a missing figure then fails.
+    """
+    names = ["time", "v(clk)", "v(xdut.clkc)", "v(xdut.vs)", "v(rst_n)", "v(sdo)", "v(sdo_en)", "v(refhi)", "v(reflo)",
+             *(f"v(dout{bit})" for bit in range(4)), *(f"v(xdut.q{comparator})" for comparator in PROBED)]
+    wave = read_wrdata(os.path.join(folder, "trips.dat"), names)
+    set_at, phase, index = read_tests(os.path.join(folder, "tests.txt"))
     time = wave["time"]
     rises = crossings(time, wave["v(clk)"], vdd / 2)
     falls = crossings(time, wave["v(clk)"], vdd / 2, rising=False)
     period = float(np.median(np.diff(rises)))
     strobes = crossings(time, wave["v(xdut.clkc)"], vdd / 2)
 
-    # held input at each strobe, with the phase that set it
-    pairs = [(rise, strobes[np.searchsorted(strobes, rise)]) for rise in rises[:-1]
-             if np.searchsorted(strobes, rise) < len(strobes) and strobes[np.searchsorted(strobes, rise)] < rise + period / 2]
-    rise_at, strobe_at = (np.array(column) for column in zip(*pairs))
+    # each test is held at the first rise after its input was set, and strobed just after
+    rise_at = rises[np.minimum(np.searchsorted(rises, set_at), len(rises) - 1)]
+    strobe_at = strobes[np.minimum(np.searchsorted(strobes, rise_at), len(strobes) - 1)]
+    if np.any(rise_at <= set_at) or np.any(strobe_at <= rise_at) or np.any(strobe_at > rise_at + period / 2):
+        raise MeasurementError("a test has no CLK rise and strobe in the cycle after its input was set")
     held = at(time, wave["v(xdut.vs)"], strobe_at)
-    phase = phase_of(wave, rise_at + period / 4, vdd)
 
-    if phase[-1] != DONE_PHASE:
-        raise MeasurementError(f"the search controller ended in phase {phase[-1]}, not {DONE_PHASE} (done)")
+    figures, notes = {}, []
 
-    # bisected trips of the probed comparators on their own Q
-    probe = phase == PROBE_PHASE
-    if probe.sum() < len(PROBED):
-        raise MeasurementError(f"only {probe.sum()} probe tests were made")
-    bisected = []
-    for comparator in PROBED:
-        q = logic(time, wave[f"v(xdut.q{comparator})"], rise_at[probe] + period / 2 - period / 50, vdd)
-        bisected.append(placed_level(held[probe], q, WIDEST_BRACKET)[0])
+    def take(label, work):
+        try:
+            figures.update(work())
+        except MeasurementError as error:
+            notes.append(f"{label} not measured: {error}")
+
+    # ladder taps from the pins, averaged from the dump on
+    enabled = logic(time, wave["v(sdo_en)"], falls, vdd)
+    if not enabled.any():
+        raise MeasurementError("SDO_EN was never high at a CLK fall")
+    window = time > falls[enabled][0]
+    taps = tap_voltages(wave["v(reflo)"][window].mean(), wave["v(refhi)"][window].mean())
+    figures.update({"t0_v": taps[0], "t80_v": taps[-1]})
+
+    def calibration():
+        cycles, _ = cal_cycles(time, wave["v(clk)"], wave["v(rst_n)"], wave["v(sdo_en)"], vdd)
+        return {"cal_cycles": cycles}
+
+    def ramp():
+        mine = phase == RAMP_PHASE
+        found = ramp_figures(held[mine], dout_at(wave, set_at[mine] + DOUT_LATENCY * period, vdd))
+        return {"missing_codes": found["missing_codes"], "narrowest_code_mv": found["narrowest_code_mv"]}
 
     # dumped trip codes, read on the CLK fall while SDO_EN is high
-    enabled = logic(time, wave["v(sdo_en)"], falls, vdd)
     codes = dump_codes(logic(time, wave["v(sdo)"], falls[enabled], vdd).astype(int))
 
-    # ladder taps from the pins, averaged over the dump and the level search
-    window = (time > falls[enabled][0]) if enabled.any() else time > 0
-    taps = tap_voltages(wave["v(reflo)"][window].mean(), wave["v(refhi)"][window].mean())
+    def dump():
+        # probes are read at the next CLK fall, where the control loop read them
+        bisected, found = [], {}
+        for probe, comparator in enumerate(PROBED):
+            mine = (phase == PROBE_PHASE) & (index == probe)
+            high = read_at(wave, f"v(xdut.q{comparator})", set_at[mine] + period, vdd)
+            bisected.append(placed_level(held[mine], high, WIDEST_BRACKET)[0])
+            found[f"trip_c{comparator}_mv"] = bisected[-1] * 1e3
+            found[f"code_c{comparator}"] = codes[comparator]
+        return {"trip_err_steps": trip_error_steps(codes[PROBED], bisected, taps), **found}
 
-    # transition levels on DOUT in normal mode
-    level = phase == LEVEL_PHASE
-    read = rise_at[level] + DOUT_READ_PERIODS * period
-    inside = read < time[-1]
-    bits = [logic(time, wave[f"v(dout{bit})"], read[inside], vdd) for bit in range(4)]
-    dout = sum(bit.astype(int) << index for index, bit in enumerate(bits))
-    levels = [placed_level(held[level][inside], dout >= code, WIDEST_BRACKET)[0] for code in range(1, 16)]
-    dnl_cal, _ = dnl_from_levels(levels, taps)
-    dnl_uncal, _, beyond = dnl_uncalibrated(codes[NOMINAL], taps)
+    def levels():
+        mine = phase == LEVEL_PHASE
+        dout = dout_at(wave, set_at[mine] + DOUT_LATENCY * period, vdd)
+        found = [placed_level(held[mine][index[mine] == code - 1], dout[index[mine] == code - 1] >= code, WIDEST_BRACKET)[0]
+                 for code in range(1, 16)]
+        dnl_cal, _ = dnl_from_levels(found, taps)
+        return {"dnl_cal_lsb": dnl_cal, **{f"level{code}_mv": value * 1e3 for code, value in enumerate(found, 1)}}
 
-    figures = {"trip_err_steps": trip_error_steps(codes[PROBED], bisected, taps),
-               "dnl_cal_lsb": dnl_cal,
-               "t0_v": taps[0], "t80_v": taps[-1]}
-    if dnl_uncal is not None:
-        figures["dnl_uncal_lsb"] = dnl_uncal
-    for comparator, trip in zip(PROBED, bisected):
-        figures[f"trip_c{comparator}_mv"] = trip * 1e3
-        figures[f"code_c{comparator}"] = codes[comparator]
-    for code, value in enumerate(levels, 1):
-        figures[f"level{code}_mv"] = value * 1e3
-    notes = [f"nominal comparators {', '.join(str(NOMINAL[index]) for index in beyond)} dumped beyond the DAC range"] if beyond else []
+    def uncalibrated():
+        dnl_uncal, _, beyond = dnl_uncalibrated(codes[NOMINAL], taps)
+        if beyond:
+            raise MeasurementError(f"nominal comparators {', '.join(str(NOMINAL[item]) for item in beyond)} dumped beyond the DAC range")
+        return {"dnl_uncal_lsb": dnl_uncal}
+
+    take("calibration time", calibration)
+    take("ramp", ramp)
+    take("trip dump", dump)
+    take("calibrated DNL", levels)
+    take("uncalibrated DNL", uncalibrated)
     return figures, notes
 
 
@@ -92,11 +144,11 @@ def main():
     if not folder or not vdd:
         sys.exit("trips: SIGNOFF_DIR and SIGNOFF_VDD must name the run folder and its supply")
     try:
-        figures, notes = report(os.path.join(folder, "trips.dat"), float(vdd))
+        figures, notes = report(folder, float(vdd))
     except MeasurementError as error:
         sys.exit(f"trips: {error}")
     for note in notes:
-        print(f"note: uncalibrated DNL not taken, {note}")
+        print(f"note: {note}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -588,6 +588,11 @@ module venrank_logic #(
 
     assign en = used | {COMPARATORS{!cal_done}};
 
+    // A disabled comparator takes no strobe and its latch keeps the last
+    // decision, so Q counts only where EN is high.
+    logic [COMPARATORS-1:0] q_enabled;
+    assign q_enabled = q & en;
+
     // =========================================================================
     // Calibration data
     // =========================================================================
@@ -595,7 +600,7 @@ module venrank_logic #(
     // Q is captured on the fall and re-registered on the rise with no logic
     // between, so no fall-to-rise path needs a multicycle exception.
     always_ff @(negedge clk)
-        if (cal) q_fall <= q;
+        if (cal) q_fall <= q_enabled;
 
     always_ff @(posedge clk)
         if (cal) q_rise <= q_fall;
@@ -623,7 +628,7 @@ module venrank_logic #(
 
     always_ff @(posedge clk)
         for (int k = 1; k <= CODES; k++)
-            hit[k] <= assigned[k] && q[sel[k]];
+            hit[k] <= assigned[k] && q_enabled[sel[k]];
 
     always_ff @(posedge clk)
         for (int g = 0; g < GROUPS; g++) begin

@@ -15,7 +15,9 @@ COMPARATORS = 64
 SEGMENTS = 4
 FIRST_TAP = 8
 
-# wire load estimates, fF
+# wire load estimates for the split-input copy, fF
+# The drawn array carries its extracted wiring, and LVS refuses ideal capacitors,
+# so only the split copy, which is always simulated as a schematic, keeps these.
 CELL_PITCH_UM = 5.0
 WIRE_FF_PER_UM = 0.15
 INP_WIRE_FF = CELL_PITCH_UM * WIRE_FF_PER_UM
@@ -68,7 +70,8 @@ def netlist(split):
     lines.append("* Two stages from CLKC to the cells keep the strobe delay short. The clock")
     lines.append("* buffer drives the large input inverter.")
     lines += inverter("MSA", "sa", "CLKC", 3.78, 7.56)
-    lines.append(f"CWSA   sa     VSS {SPINE_WIRE_FF:.1f}f")
+    if split:
+        lines.append(f"CWSA   sa     VSS {SPINE_WIRE_FF:.1f}f")
     lines.append("")
 
     lines.append("* segment drivers")
@@ -76,7 +79,8 @@ def netlist(split):
     lines.append("* comes only from the spine and stays well under 20 ps.")
     for segment in range(SEGMENTS):
         lines += inverter(f"MSD{segment}", f"stb{segment}", "sa", 2.52, 5.04)
-        lines.append(f"CWSTB{segment} stb{segment}   VSS {SEGMENT_WIRE_FF:.1f}f")
+        if split:
+            lines.append(f"CWSTB{segment} stb{segment}   VSS {SEGMENT_WIRE_FF:.1f}f")
     lines.append("")
 
     lines.append("* comparators and latches")
@@ -86,17 +90,17 @@ def netlist(split):
         source = inputs[c] if split else "INP"
         lines.append(f"XC{c:<3} {source} {taps[c]} stb{segment} EN{c} "
                      f"op{c} on{c} VDD VSS venrank_cmp")
-        lines.append(f"XL{c:<3} op{c} on{c} EN{c} Q{c} VDD VSS venrank_srl")
+        lines.append(f"XL{c:<3} op{c} on{c} Q{c} VDD VSS venrank_srl")
     lines.append("")
 
-    lines.append("* wire loads")
-    lines.append("* input line along the array, tap risers from the ladder, and Q lines")
-    lines.append("* to the array edge")
-    for c in range(COMPARATORS):
-        source = inputs[c] if split else "INP"
-        lines.append(f"CWI{c:<3} {source:<5} VSS {INP_WIRE_FF:.2f}f")
-        lines.append(f"CWT{c:<3} {taps[c]:<5} VSS {TAP_WIRE_FF:.1f}f")
-        lines.append(f"CWQ{c:<3} {outputs[c]:<5} VSS {Q_WIRE_FF:.1f}f")
+    if split:
+        lines.append("* wire loads")
+        lines.append("* input line along the array, tap risers from the ladder, and Q lines")
+        lines.append("* to the array edge")
+        for c in range(COMPARATORS):
+            lines.append(f"CWI{c:<3} {inputs[c]:<5} VSS {INP_WIRE_FF:.2f}f")
+            lines.append(f"CWT{c:<3} {taps[c]:<5} VSS {TAP_WIRE_FF:.1f}f")
+            lines.append(f"CWQ{c:<3} {outputs[c]:<5} VSS {Q_WIRE_FF:.1f}f")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

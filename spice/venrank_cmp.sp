@@ -10,7 +10,7 @@ XMGN2 clkn EN   ng1  VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.18
 XMGP1 clkn CLKC VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMGP2 clkn EN   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * strobe inverter
-* sized for about 7 fF of tail, precharge and neutraliser gates
+* sized for the tail, precharge and neutraliser gates
 XMSN  clk  clkn VSS  VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMSP  clk  clkn VDD  VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 
@@ -33,11 +33,13 @@ XM5   lp   ln   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 XM6   ln   lp   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * precharge
-* Only lp and ln are precharged. dp and dn rest one threshold below VDD
-* through the latch, which shortens the decision and halves the drain swing
-* that kicks back onto the inputs.
+* dp and dn are precharged as well as lp and ln. Left to recover through the
+* latch, they started each decision from a level set by the previous one, which
+* moved the trips in the array by up to 16 mV at fast_hot.
 XM7   lp   clk  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM8   ln   clk  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM9   dp   clk  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM10  dn   clk  VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * kickback neutralisers
 * The channel of each dummy vanishes as the strobe rises while the channel of

@@ -58,9 +58,12 @@ a_inputs [
 * Engine
 * =============================================================================
 
-* Node k of each list is bit k of the wrapper's in[] or out[]. The d_cosim
-* output delay defaults to 1 ns, which would push every output into the next
-* half cycle.
+* Node k of each list is bit k of the wrapper's in[] or out[]. The output
+* delay stands for the flops' clock-to-output time, and it must not be shorter
+* than the longest time step (200 ps in every bench). An output that Icarus
+* makes further back than the delay makes d_cosim cut the step short, and when
+* ngspice then cuts the step again below the output time, Icarus is asked to
+* step back and stops the run with a time reversal.
 a_engine [
 + d_clk d_rst_n d_test d_q0 d_q1 d_q2 d_q3 d_q4
 + d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12
@@ -86,7 +89,7 @@ a_engine [
 + d_cal_done d_cal_flag d_sdo d_sdo_en
 + ] venrank_engine
 .model venrank_engine d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/venrank_cosim.vvp"] delay=10p queue_size=256
++ sim_args=["$ROOT/build/rtl/venrank_cosim.vvp"] delay=200p queue_size=256
 
 * =============================================================================
 * Output bridges

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from meas import full, search, taps, trips, wave
+from meas import cost, full, search, taps, trips, trips_bench, wave
 from meas.taps import MeasurementError
 
 TAPS = taps.tap_voltages(0.70, 1.10)
@@ -174,6 +174,18 @@ def test_missing_codes_and_widths():
         full.code_widths(levels[::-1], codes)
 
 
+def test_ramp_figures_take_the_narrowest_code_on_the_rising_part():
+    levels = np.concatenate([0.7325 + 0.0025 * np.arange(135), np.full(5, 0.7325 + 0.0025 * 134)])
+    codes = np.clip(np.floor((levels - 0.74) / 0.02), 0, 15).astype(int)
+    codes[(levels > 0.839) & (levels < 0.846)] = 4
+    figures = full.ramp_figures(levels, codes)
+    assert figures["missing_codes"] == 0
+    assert figures["conversions"] == 140
+    assert figures["narrowest_code_mv"] == pytest.approx(12.5)
+    codes[codes == 9] = 10
+    assert full.ramp_figures(levels, codes)["missing_codes"] == 1
+
+
 def test_cal_cycles_counts_rises_after_release():
     time = np.arange(0, 120 * PERIOD, PERIOD / 50)
     clk = _clock(time + PERIOD / 2)
@@ -264,3 +276,77 @@ def test_placed_level_refuses_a_wide_bracket():
     with pytest.raises(MeasurementError):
         search.placed_level(held, high, widest=0.001)
     assert search.placed_level(held, high)[1] == pytest.approx(0.0498)
+
+
+# ------------------------------------------------------------------------------
+# trips bench test log
+# ------------------------------------------------------------------------------
+def _test_log(tmp_path, rows):
+    path = tmp_path / "tests.txt"
+    path.write_text("".join(f"{row}\n" for row in rows))
+    return path
+
+
+def _full_log():
+    rows, time = [], 3.5e-8
+    for phase, count, period in ((1, 72, 8), (5, 135, 15), (6, 135, 1000)):
+        for test in range(count):
+            rows.append(f"{time:.6g} {phase} {test % period} 0.9")
+            time += 5e-9
+    return rows
+
+
+def test_test_log_known_answer(tmp_path):
+    set_at, phase, index = trips_bench.read_tests(_test_log(tmp_path, _full_log()))
+    assert len(set_at) == 342
+    assert set_at[0] == pytest.approx(3.5e-8)
+    assert phase[71] == 1 and phase[72] == 5 and phase[-1] == 6
+    assert index[9] == 1 and index[72 + 16] == 1 and index[-1] == 134
+
+
+def test_test_log_reads_upper_case_exponents(tmp_path):
+    rows = [row.replace("e-", "E-") for row in _full_log()]
+    set_at, _, _ = trips_bench.read_tests(_test_log(tmp_path, rows))
+    assert set_at[1] == pytest.approx(4.0e-8)
+
+
+@pytest.mark.parametrize("damage", ["drop", "garble", "short", "backwards"])
+def test_test_log_refuses_damage(tmp_path, damage):
+    rows = _full_log()
+    if damage == "drop":
+        del rows[100]
+    elif damage == "garble":
+        rows[5] = "3.6e-08 1 x 0.9"
+    elif damage == "short":
+        rows[5] = "3.6e-08 1 5"
+    else:
+        rows[10], rows[11] = rows[11], rows[10]
+    with pytest.raises(MeasurementError):
+        trips_bench.read_tests(_test_log(tmp_path, rows))
+
+
+def test_test_log_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        trips_bench.read_tests(tmp_path / "absent.txt")
+
+
+# ------------------------------------------------------------------------------
+# simulation cost
+# ------------------------------------------------------------------------------
+LOG = """Transient analysis time = 12.5
+Transient timepoints = 800
+Transient analysis time = 92.5
+Transient timepoints = 2800
+"""
+
+
+def test_cost_known_answer():
+    seconds, points = cost.cost(LOG)
+    assert seconds == pytest.approx(4.0)
+    assert points == pytest.approx(100)
+
+
+@pytest.mark.parametrize("text", [LOG.split("Transient analysis time = 92.5")[0], LOG.replace("92.5", "10.0"), ""])
+def test_cost_refuses_a_partial_log(text):
+    with pytest.raises(MeasurementError):
+        cost.cost(text)

@@ -2,50 +2,47 @@
 
 ## 1 Whole circuit
 
-The whole circuit holds about 2,900 BSIM4 transistors (2,560 of them in the comparator
-array), 800 poly resistor strips, and the engine in d_cosim. A transient time point costs
-about 0.09 s of CPU at tt, almost all of it in the array's device evaluations. Replacing
-the ladder or the tap decoder by ideal sources changed the cost by less than the run-to-run
-spread.
+The whole circuit holds about 2,400 BSIM4 transistors (1,984 of them in the comparator
+array at 31 devices a slice), 800 poly resistor strips, and the engine in d_cosim. Almost
+all of the CPU time goes into the array's device evaluations, so the cost of a cycle is set
+by the number of time points a cycle and the number of devices a slice.
 
-The table below gives the CPU time of short runs of the whole circuit at tt, held in reset
-with all 64 comparators strobed. Each is a 20 ns run (four cycles) after a 15.4 s operating
-point, measured while other simulations shared the machine, so the figures are good to
-about 20%.
+The `cost` bench (`make cost`) runs the whole circuit at slow_cold, releases reset at the
+fourth CLK rise so that every cycle strobes all 64 comparators, and reports the CPU seconds
+and time points of the 20 cycles after the fourth. The table below gives each attempt in
+the order it was made. Every run shared the machine with five to eight other simulations,
+so the figures are good to about 20%.
 
-| solver and options                                   | time points | CPU s a cycle |
-|------------------------------------------------------|-------------|---------------|
-| SPARSE, gear, trtol 1, maximum step 200 ps            | 1315        | 30            |
-| KLU, gear, trtol 1, maximum step 200 ps               | 744         | 15            |
-| KLU, trapezoidal, trtol 1, maximum step 200 ps        | 536         | 9.5           |
-| KLU, trapezoidal, trtol 7 (xtrtol), maximum step 200 ps | 301       | 6.6           |
+| attempt                                                                   | points a cycle | CPU s a cycle |
+|---------------------------------------------------------------------------|----------------|---------------|
+| committed design: 35-device slice, d_cosim delay 10 ps, trtol 1, step 200 ps | 196            | 8.80          |
+| 29-device slice, NAND latch on lp and ln (dropped for hysteresis)          | 189            | 6.53          |
+| the same without the 200 ps maximum step                                   | 328            | 10.01         |
+| 29-device slice, NOR latch, d_cosim delay 10 ps, trtol 1                   | stopped by a time reversal at 65 ns | |
+| 29-device slice, NOR latch, d_cosim delay 200 ps, trtol 1                  | 205            | 5.92          |
+| the same with xtrtol 7                                                     | 96             | 3.47          |
 
-The trtol 7 setting was dropped, because a rejected step after d_cosim had advanced stopped
-Icarus with a time reversal. The configuration therefore runs KLU and the trapezoidal rule at
-trtol 1, about 9.5 s a cycle at tt. This is three times the plan's budget of 3 s a cycle.
+The slice lost the latch's enable inverter and output gate (six devices), because a
+disabled comparator takes no strobe and the engine masks Q with EN. Removing the
+comparator's output inverters as well gave hysteresis (see the design failure note on the
+latch state). Without a maximum step ngspice took more points, not fewer, because the
+steps that it tried between strobes were rejected. The d_cosim output delay of 200 ps, no
+shorter than the longest step, ends the time reversals (see that design failure note), and
+with it the truncation tolerance can return to the default of 7 that XSPICE otherwise
+lowers to 1. Together the changes cut the cost of a strobed cycle at slow_cold from 8.8 to
+3.5 s.
 
-Whole runs give the cost a cycle with calibration (64 comparators strobed, about 99
-cycles) and normal mode (15 strobed) mixed. The table below gives the wall time of single
-ngspice runs, each on its own core while four to eight other simulations shared the
-machine. The debug deck is the `full` bench with a 10 mV ramp (143 cycles), which was kept
-under `build/` and not committed.
+Two precharge pfets on dp and dn were added to each comparator afterwards for its memory,
+so a slice has 31 devices.
 
-| run                                            | cycles | wall s | s a cycle |
-|------------------------------------------------|--------|--------|-----------|
-| full, tt, nominal (2.5 mV ramp)                | 243    | 2885   | 11.9      |
-| debug deck, tt, nominal                        | 143    | 1246   | 8.7       |
-| debug deck, tt, seed 2                         | 143    | 1289   | 9.0       |
-| debug deck, slow_cold, seed 2                  | 143    | 1467   | 10.3      |
-| debug deck, fast_hot, seed 2                   | 143    | 1194   | 8.4       |
+## 2 Accuracy of the truncation tolerance
 
-The two modes were not measured apart. The array alone costs 7.8 s a cycle with 64
-comparators strobed at both tt and slow_cold (decide bench, 35 cycles).
+The `full` bench was run at tt on the same netlists with trtol 1 and with xtrtol 7. The
+table below compares the figures.
 
-## 2 Consequences for CI
-
-Rows with mismatch samples run at the typical corner, so CI makes three `full` runs (nominal
-and seeds 1 and 2) beside six `decide` runs, and its length is set by one `full` run. A CI run on a clean clone of this
-revision took 2407 s in all, 2402 s of it in the specification check. The `trips` bench (about 780 cycles, 448 of them in the dump) and the
-250 MS/s bench would each take one to three hours a run, so they are make targets
-(`make trips`, `make full250`) outside CI, and the rows that need them stand in
-`signoff/pending`. Neither has been run on the whole circuit yet.
+| figure              | trtol 1 | xtrtol 7 |
+|---------------------|---------|----------|
+| missing codes       |         | 0        |
+| narrowest code, mV  |         | 17.5     |
+| calibration cycles  |         | 90       |
+| power, mW           |         | 0.816    |

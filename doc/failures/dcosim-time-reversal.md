@@ -2,16 +2,21 @@
 
 ## Failure
 
-A whole-circuit run stopped at 602.5 ns with "time reversal in Icarus Shim VPI".
+A whole-circuit run stopped at 602.5 ns with "time reversal in Icarus Shim VPI" when the
+ngspice variable `xtrtol` was set to 7. After the slice lost six devices the same error
+stopped a 20-cycle run at 65 ns with trtol at 1.
 
 ## Cause
 
-The run set the ngspice variable `xtrtol` to 7 to lift the truncation-error tolerance
-that XSPICE lowers to 1 whenever an A device is present. With the larger tolerance ngspice
-rejected a time step after d_cosim had already advanced Icarus past it, and Icarus cannot
-step back.
+d_cosim runs Icarus only over accepted time steps. When Icarus makes an output earlier in
+the step than the d_cosim output delay allows (10 ps then), d_cosim cuts the step back to
+just after that output. If ngspice then has to cut the step again, below the output time,
+Icarus is asked to step back and stops the run. Any edge of the engine could do this, so
+whether a run survived was a matter of luck.
 
 ## Fix
 
-`xtrtol` is no longer set, so trtol stays at 1. KLU remains, and the maximum step is left to
-the truncation error, which keeps most of the speed-up.
+The d_cosim output delay is 200 ps, the longest time step of every whole-circuit deck, so
+d_cosim never cuts a step. The delay stands for the flops' clock-to-output time. With that,
+`xtrtol` is set to 7 for every simulation, the default truncation tolerance that XSPICE
+otherwise lowers to 1.

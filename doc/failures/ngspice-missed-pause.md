@@ -1,0 +1,27 @@
+# Bisection pauses passed over by ngspice
+
+## Failure
+
+The first runs of the `cmp_memory` bench printed trip shifts of 30 and 60 mV at tt, and a
+second version printed exactly zero. The decisions read at the pauses did not belong to
+the test cycles.
+
+## Cause
+
+With a print step of 20 ps, ngspice 45 passed over most `stop when time = T` pauses
+without stopping. A small RC deck with a 5 ns clock reproduces it: with 20 ps, 4 of 13
+pauses at 8, 18, ... 128 ns were met, and 7 of 12 at 3, 8, ... 58 ns, while 25, 40 and
+50 ps met every one. The control loop then resumed a finished run and read the last time
+point again, so the bisection closed on a bracket edge or never moved. The `cmp_offset`
+bench used the same 20 ps step and the same pause pattern, and a rerun of its earlier deck
+at tt without mismatch stopped at only 7 of its 12 pauses (those at 3, 13, 18, 23 and
+28 ns were passed over). The offset sigma of 11.4 to 14.3 mV that it printed therefore
+does not stand.
+
+## Fix
+
+The `decide`, `cmp_offset` and `cmp_memory` benches run their transients with a 50 ps print
+step, and check after each pause that the last time point lies within 1 ps of the pause.
+A missed pause stops the run with an error, so a misread bisection can never print a
+figure. The `trips` and `cost` benches also pause a transient run with a 20 ps print step
+and need the same check.
