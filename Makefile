@@ -1,21 +1,33 @@
 # ------------------------------------------------------------------------------
 # Makefile  build, simulate and sign off venrank
 # ------------------------------------------------------------------------------
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CORNER  ?= tt
-JOBS    ?= $(shell nproc)
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+SIGNOFF    ?= signoff
+CORNER     ?= tt
+JOBS       ?= $(shell nproc)
 
 RTL     := rtl/venrank_logic.sv rtl/venrank_cosim.sv
 VVP     := build/rtl/venrank_cosim.vvp
+GDS     := build/layout/venrank_array.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl full full250 trips cost crossings test check clean
+.PHONY: all rtl layout layout-plot full full250 trips cost crossings test check clean
 
 # whole circuit at typical
 all: full
 
 rtl: $(VVP)
+
+# drawn comparator array
+layout: $(GDS)
+
+$(GDS): layout/venrank_array.py
+	$(PYTHON_EXE) layout/venrank_array.py
+
+# the layout picture in doc/
+layout-plot: $(GDS)
+	$(PYTHON_EXE) layout/plot_layout.py
 
 build/rtl/venrank_cosim.vvp: $(RTL)
 	mkdir -p $(dir $@)
@@ -45,7 +57,7 @@ crossings:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \

@@ -10,7 +10,10 @@ requirements and the plan. Each worked concrete cases through it by hand and rep
 only faults that could be shown with a failing case. A second reading of the plan raised
 two more cases (S1 and S2). After the first-cut circuits existed, one more reviewer read
 the requirements and the first-cut design for limits, errors and mode changes (N1 onward).
-Findings R1 to R12 carry the identifiers of the plan's own review.
+Findings R1 to R12 carry the identifiers of the plan's own review, and L1 to L8 those of
+the review of the first whole circuit. After the corner work began, one more reviewer with
+no part in the design read the requirements, the changed plan and the design as it then
+stood for limits, errors and mode changes (T1 onward).
 
 2 Findings
 ==========
@@ -124,11 +127,11 @@ none, and the test or run that covers it.
        time point inside the band reaches the controller as 1, X, 0, so the controller
        stepped twice and scored each probe against the wrong comparator.
      - serious
-     - The controller's input bridges have one threshold at half the supply, as the
-       engine's have.
-     - ``tests/test_trips_search.py`` runs the controller against an ideal converter and
-       checks that every trip and level is bracketed to 0.25 mV. A copy with the wrong DOUT
-       latency fails it.
+     - The controller of that time was replaced by the deck's own control loop (see L7),
+       which pauses at each CLK fall and reads levels against half the supply, as the
+       engine's bridges do.
+     - ``trips`` bench in CI. Its measurement reads every decision at the pause where the
+       loop read it.
    * - N2
      - A search cut short, or one that never closed in, still gave a trip level from a
        bracket tens of millivolts wide, and late reads were dropped without a word.
@@ -163,11 +166,101 @@ none, and the test or run that covers it.
      - The search controller never reached its done state, so no check could tell that its
        searches had finished.
      - minor
-     - Its wait counter is cleared on entry to the level search.
-     - ``tests/test_trips_search.py`` waits for the done state.
+     - The control loop stops the run with an error when the dump never ends or ends too
+       late for the searches, and the measurement requires the full count of tests in
+       each phase.
+     - ``tests/test_meas.py`` refuses a test log with a test missing, garbled or out of
+       order.
    * - N7
      - Comparator 0's probe bracket started below the input DAC's zero, so a comparator
        with a large negative offset wrapped the 16-bit code to 1.25 V.
      - minor
-     - The bracket is clamped to the input DAC's range.
-     - ``tests/test_trips_search.py`` plants a trip at 0.6105 V.
+     - The input is now a level in volts set by the control loop, so nothing wraps. A trip
+       outside its 100 mV bracket leaves the search open, which is an error.
+     - ``tests/test_meas.py`` refuses an open bracket.
+   * - L1
+     - A row with samples and no corners drew mismatch at typical alone, so missing codes
+       and calibration time ran at tt only.
+     - serious
+     - The lock lists all three corners on every row held at every corner.
+     - ``trips`` at every corner with seeds 1 and 2 in CI.
+   * - L2
+     - 9.5 to 12 s of CPU a cycle made the corner rows about two hours of CI.
+     - serious
+     - One trips run carries every corner row. The slice lost six devices, the engine's
+       output delay rose to 200 ps and trtol returned to 7, which brought a strobed cycle
+       at slow_cold from 8.8 to 3.5 s.
+     - ``cost`` bench (``make cost``) and the simulation cost note.
+   * - L3
+     - The documents called the comparators minimum-size while the pair is seven times
+       the minimum gate area.
+     - moderate
+     - The README and datasheet state the size and its reason, and the comparator design
+       note keeps the sweep of pair sizes.
+     - Reading the documents.
+   * - L4
+     - dp and dn were not precharged, so a strong decision could move the next trip.
+     - serious until shown
+     - Measured first: after a whole-array decision of the other sign the trip of
+       comparator 63 moved 16.1 mV at fast_hot. dp and dn are now precharged, and the
+       shift is 0.38 mV or less at every corner.
+     - ``cmp_memory`` bench at tt, slow_cold and fast_hot.
+   * - L5
+     - The decision time was taken for one sign only.
+     - moderate
+     - Both signs are timed, each after a decision of the other sign, and the worse is
+       printed.
+     - ``decide`` in CI at every corner and at -40 and 85 C.
+   * - L6
+     - The trips bench had never been run, so DNL and the trip dump had no figure.
+     - serious
+     - The restructured trips bench runs in CI at every corner.
+     - ``trips`` bench in CI.
+   * - L7
+     - Two Icarus d_cosim instances in one deck fail at once.
+     - serious
+     - A Verilator controller beside the engine crashed ngspice as well (see the note on
+       two d_cosim instances), so the searches run as the deck's own control loop and the
+       engine is the only d_cosim instance.
+     - ``trips`` bench in CI.
+   * - L8
+     - The comparators were strobed before the switch opened, so a transient that only
+       conversion sees moved every transition 10 to 15 mV.
+     - serious
+     - One switch behind a static CAL mux holds VIN and VDAC within 0.9 mV, and the tails
+       turn on 165 to 260 ps after both switch gates, with VS settled within 0.04 mV. The
+       kickback part of the shift between 64 and 15 strobed is still 7 mV at tt
+       (bisected), against 5 mV, and stands in the pending list.
+     - ``sampler_timing`` and ``strobe`` benches at every corner. ``trips`` (transition
+       levels and the trip dump).
+   * - T1
+     - With VIN below about 0.5 V at fast_hot (0.3 V at tt) during calibration, the VIN
+       mux's native nfet leaks into the DAC path and every trip is recorded late, by
+       3 to 4 mV at 0.45 V and 80 mV at 0.2 V, mostly with no flag.
+     - serious
+     - Not fixed. VIN must stay within 0.64 to 1.16 V from reset release to CAL_DONE, as
+       the datasheet states. A series pair with its middle node pulled high when off
+       would isolate VIN at the cost of bandwidth.
+     - None yet. It stands in the pending list.
+   * - T2
+     - The trips measurement lost every figure when one read or one search failed, and
+       read probe decisions at another instant and threshold than the control loop.
+     - moderate
+     - Each group of figures is taken on its own, and a figure that cannot be taken is
+       named in a note, so its row fails while the others are judged. Decisions are read
+       against half the supply at the pause where the loop read them. The transition
+       levels are searched over 60 mV either side of V_k.
+     - ``trips`` bench in CI.
+   * - T3
+     - DOUT shows three full-scale codes after CAL_DONE rises, from samples still taken on
+       the DAC path.
+     - minor
+     - The datasheet states that DOUT is valid from the fourth CLK rise after CAL_DONE.
+     - The ``full`` bench starts its conversions after CAL_DONE.
+   * - T4
+     - Every trip at code 80 takes exactly 96 cycles, so a reset release inside the
+       synchroniser's setup window could take one more.
+     - minor
+     - Not fixed. The benches count CLK rises from the RST_N edge, and their flops have no
+       setup time, so none can show the extra cycle. It stands in the pending list.
+     - Logic testbench (96 cycles for every trip at code 80).

@@ -57,9 +57,4 @@ XMOP1 OUTP lp   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 XMON2 OUTN ln   VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMOP2 OUTN ln   VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads
-* estimates for about 5 um of local metal on each internal net
-CWP   lp   VSS 0.5f
-CWN   ln   VSS 0.5f
-CWC   clk  VSS 0.8f
 .ends venrank_cmp

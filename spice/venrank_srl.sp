@@ -16,7 +16,4 @@ XMBP2 memb  Q     mb   VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0
 XMAP1 ma    R     VDD  VDD  sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XMAP2 Q     memb  ma   VDD  sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 
-* wire load
-* local metal estimate, a few um
-CWMB  memb  VSS  0.3f
 .ends venrank_srl

@@ -1,0 +1,522 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# venrank_array.py  draws the comparator array of venrank in sky130
+# ------------------------------------------------------------------------------
+"""Draw the comparator array and write build/layout/venrank_array.gds.
+
+Run with $PYTHON_EXE, or any Python that has klayout.db. The slice (one
+venrank_cmp and its venrank_srl) is drawn once and placed 64 times in a row,
+with a dummy slice at each end whose devices have every terminal on the rail.
+
+    VSS rail          T, EN and Q pins on met3 at the top edge
+    pair B, flipped   n row: strobe NAND and inverter, latch nfets, kickback neutralisers
+                      channel B
+                      p row: strobe pfets, latch pfets
+    VDD rail          shared n-well
+    pair A            p row: latch, precharge and output pfets
+                      channel A: strobe, dp and dn, latch nodes, outputs
+                      n row: lvt input pair, latch nfets, tail, output nfets
+                      low channel: INP trunk, tap line, tail
+    VSS rail
+    strobe row        input inverter at the centre, segment drivers at the eighths
+
+Every gate is a vertical poly line on a column grid. Each contact rises on met1
+in its own column to its net's met2 track, so no two nets cross on one layer.
+Sources reach their rail on li1, and nets between the channels ride met3.
+"""
+
+import pathlib
+
+import klayout.db as db
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "layout" / "venrank_array.gds"
+
+SLICES, SEGMENTS, FIRST_TAP = 64, 4, 8
+
+# layer: (GDS layer, datatype); labels go on datatype 5 of the metal
+L = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44)}
+LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+# all lengths in nm
+PITCH = 460           # column grid of gates and contacts, and of channel tracks
+COLUMNS = 30          # slice width in columns
+SLICE_W = COLUMNS * PITCH
+N_BOTTOM = 600        # n diffusion edge from the VSS rail centre (and p from VDD)
+PAD_A, PAD_B = 350, 950   # gate contact centres beyond the row's diffusion edge
+WIDE_GAP = 1540       # from a row's diffusion edge to its channel's first track
+NARROW_GAP = 800      # the same with every gate contact at PAD_A
+LOW_FIRST = 600       # the first track of a low channel, over the VSS rail
+TRACK_HALF = 70       # half the width of a met2 track
+
+
+def col(i):
+    """x of column i in a slice."""
+    return i * PITCH + PITCH // 2
+
+
+class Pen:
+    """Draws rectangles in a pair's local frame (VSS rail at y = 0, VDD rail above),
+    mirrored about y = 0 when flip is set, then shifted by dy."""
+
+    def __init__(self, cell, flip=False, dy=0):
+        self.cell, self.flip, self.dy = cell, flip, dy
+        self.layout = cell.layout()
+
+    def y(self, y):
+        return self.dy - y if self.flip else self.dy + y
+
+    def box(self, layer, x1, y1, x2, y2):
+        ya, yb = sorted((self.y(y1), self.y(y2)))
+        xa, xb = sorted((x1, x2))
+        self.cell.shapes(self.layout.layer(*L[layer])).insert(db.Box(xa, ya, xb, yb))
+
+    def centred(self, layer, x, y, half_x, half_y):
+        self.box(layer, x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+# ------------------------------------------------------------------------------
+# a row pair: strips of transistors, rails and channel tracks
+# ------------------------------------------------------------------------------
+def contact_count(width):
+    """licons that fit across a diffusion of this width, 0.06 um from its edges."""
+    return max(1, (width - 120 + 170) // 340)
+
+
+class Pair:
+    """One row pair: an n row on the VSS rail, a channel of met2 tracks, a p row
+    under the VDD rail. tracks lists the channel's nets from the n side up, and
+    low the nets of a second channel between the VSS rail and the n row, which
+    terminals marked "down" reach. gap is from a row's diffusion to its channel's
+    first track: gate contacts in two staggered levels need the wider one."""
+
+    def __init__(self, pen, n_width, p_width, tracks, low=(), gap=WIDE_GAP, x0=0, width=SLICE_W, dummy=False):
+        self.pen, self.x0, self.width, self.dummy, self.gap = pen, x0, width, dummy, gap
+        self.track_y = {net: LOW_FIRST + k * PITCH for k, net in enumerate(low)}
+        self.n_outer = LOW_FIRST + (len(low) - 1) * PITCH + NARROW_GAP if low else N_BOTTOM
+        self.n_edge = self.n_outer + n_width                  # n diffusion edge facing the channel
+        for k, nets in enumerate(tracks):
+            for net in (nets if isinstance(nets, tuple) else (nets,)):
+                self.track_y[net] = self.n_edge + gap + k * PITCH
+        last = self.n_edge + gap + (len(tracks) - 1) * PITCH
+        self.p_edge = last + gap                              # p diffusion edge facing the channel
+        self.p_top = self.p_edge + p_width
+        self.vdd_y = self.p_top + N_BOTTOM
+        self.reach = {}                                       # net: [x of every via to its track]
+        self.columns = {"n": {}, "p": {}}                      # column: net, to check crossings
+
+    # rails, wells and implants ---------------------------------------------------
+    def rails(self):
+        pen, x1, x2 = self.pen, self.x0, self.x0 + self.width
+        for y, implant in ((0, "psdm"), (self.vdd_y, "nsdm")):
+            pen.box("tap", x1, y - 205, x2, y + 205)
+            pen.box(implant, x1, y - 330, x2, y + 330)
+            pen.box("li", x1, y - 165, x2, y + 165)
+            pen.box("met1", x1, y - 240, x2, y + 240)
+            for i in range(round(self.width / PITCH)):
+                x = x1 + col(i)
+                pen.centred("licon", x, y, 85, 85)
+                pen.centred("mcon", x, y, 85, 85)
+        pen.box("nsdm", x1, self.n_outer - 125, x2, self.n_edge + 125)
+        pen.box("psdm", x1, self.p_edge - 125, x2, self.p_top + 125)
+        pen.box("nwell", x1 - 300, self.p_edge - 400, x2 + 300, self.vdd_y + 600)
+        reach = 1140 if self.gap == WIDE_GAP else 540
+        for edge, side in ((self.n_edge, 1), (self.p_edge, -1)):
+            pen.box("npc", x1, edge + side * 160, x2, edge + side * reach)
+        if self.n_outer != N_BOTTOM:
+            pen.box("npc", x1, self.n_outer - 160, x2, self.n_outer - 540)
+
+    # transistors -----------------------------------------------------------------
+    def strip(self, row, width, first, items):
+        """A diffusion strip from column first. items: ("c", net) is a contact,
+        ("g", net, L, level) a gate; gates with no contact between share diffusion.
+        A gate of L over 0.35 um takes three columns. level 0 or 1 staggers the
+        contacts of neighbouring gates; "down" takes a gate or contact of the n row
+        to the low channel."""
+        pen, rail = self.pen, "VSS" if row == "n" else "VDD"
+        side = 1 if row == "n" else -1
+        if row == "n":
+            outer, inner, edge = self.n_outer, self.n_outer + width, self.n_edge
+        else:
+            outer, inner, edge = self.p_top, self.p_top - width, self.p_edge
+        placed, c = [], first
+        for item in items:
+            span = 3 if item[0] == "g" and item[2] > 350 else 1
+            placed.append((self.x0 + col(c + span // 2), item))
+            c += span
+        x_left, x_right = placed[0][0] - 145, placed[-1][0] + 145
+        pen.box("diff", x_left, outer, x_right, inner)
+        if self.dummy:   # contact the diffusion between series gates too, so no node floats
+            for (x, item), (x_next, following) in zip(placed, placed[1:]):
+                if item[0] == following[0] == "g":
+                    self.contact(row, (x + x_next) // 2, width, outer, inner, side, rail, to_pads=False)
+        for k, (x, item) in enumerate(placed):
+            net = rail if self.dummy else item[1]
+            down = item[-1] == "down"
+            if item[0] == "c":
+                self.contact(row, x, width, outer, inner, side, net, down=down)
+            else:
+                tie = None
+                if self.dummy:   # li at the gate contact's height to the nearest contact, which is on the rail
+                    tie = min((abs(xc - x), xc) for xc, other in placed if other[0] == "c")[1]
+                pad = outer - PAD_A if down else edge + side * (PAD_A if item[3] == 0 else PAD_B)
+                self.gate(row, x, item[2], outer, inner, pad, side, net, tie, down)
+
+    def lvt(self, first, last, width):
+        """lvtn over the n strips from column first to last, the widest of them width."""
+        self.pen.box("lvtn", self.x0 + col(first) - 325, self.n_outer - 180, self.x0 + col(last) + 325, self.n_outer + width + 180)
+
+    def contact(self, row, x, width, outer, inner, side, net, to_pads=True, down=False):
+        pen, n = self.pen, contact_count(width)
+        mid = (outer + inner) // 2
+        ys = [round(mid + (k - (n - 1) / 2) * 340) for k in range(n)]
+        for y in ys:
+            pen.centred("licon", x, y, 85, 85)
+        rail = "VSS" if row == "n" else "VDD"
+        if net == rail:
+            # li to the rail; in a dummy also on to the gate contacts' height
+            pads = self.dummy and to_pads
+            if row == "n":
+                low, high = 0, (self.n_edge + PAD_B + 170) if pads else max(ys) + 170
+            else:
+                low, high = (self.p_edge - PAD_B - 170) if pads else min(ys) - 170, self.vdd_y
+            pen.box("li", x - 85, low, x + 85, high)
+            return
+        pen.box("li", x - 85, min(ys) - 170, x + 85, max(ys) + 170)
+        y_m = (min(ys) if down else max(ys)) if row == "n" else min(ys)
+        pen.centred("mcon", x, y_m, 85, 85)
+        pen.centred("met1", x, y_m, 115, 145)
+        self.riser1(row, x, y_m, net, down)
+
+    def gate(self, row, x, length, outer, inner, pad, side, net, tie, down=False):
+        pen = self.pen
+        half = length // 2
+        pen.box("poly", x - half, (inner + side * 130) if down else (outer - side * 130), x + half, pad)
+        head = max(135, half)
+        pen.box("poly", x - head, pad - 165, x + head, pad + 165)
+        pen.centred("licon", x, pad, 85, 85)
+        pen.centred("li", x, pad, 85, 170)
+        if tie is not None:
+            pen.box("li", min(x, tie) - 85, pad - 85, max(x, tie) + 85, pad + 85)
+            return
+        pen.centred("mcon", x, pad, 85, 85)
+        pen.centred("met1", x, pad, 115, 145)
+        self.riser1(row, x, pad, net, down)
+
+    def riser1(self, row, x, y, net, down=False):
+        """met1 from a contact to its net's track, and the via onto the track."""
+        slot = round((x - self.x0 - PITCH // 2) / PITCH)
+        other = None if down else self.columns["p" if row == "n" else "n"].get(slot)
+        if not down:
+            self.columns[row][slot] = net
+        track = self.track_y[net]
+        if other is not None and other != net:
+            mine, theirs = track, self.track_y[other]
+            if (row == "n") == (mine >= theirs):
+                raise SystemExit(f"column {slot}: {net} of the {row} row crosses {other} of the other row")
+        self.pen.box("met1", x - 70, y, x + 70, track)
+        self.via1(x, track)
+        self.reach.setdefault(net, []).append(x)
+
+    def via1(self, x, y):
+        self.pen.centred("via", x, y, 75, 75)
+        self.pen.centred("met1", x, y, 130, 160)
+        self.pen.centred("met2", x, y, 160, 130)
+
+    def via2(self, x, net):
+        y = self.track_y[net]
+        self.pen.centred("via2", x, y, 100, 100)
+        self.pen.centred("met2", x, y, 140, 185)
+        self.pen.centred("met3", x, y, 185, 165)
+        self.reach.setdefault(net, []).append(x)
+
+    def swap_latch_nodes(self):
+        """lp steps up a track on met1 at the axis; ln crosses it on met3 from its
+        left piece to its right piece."""
+        pen, y = self.pen, self.track_y
+        x = self.x0 + col(CENTRE)
+        self.via1(x, y["lp"])
+        self.via1(x, y["lp.r"])
+        pen.box("met1", x - 70, y["lp"], x + 70, y["lp.r"])
+        self.reach["lp"].append(x)
+        self.reach["lp.r"].append(x)
+        left, right = self.x0 + col(CENTRE - 3), self.x0 + col(CENTRE + 2)
+        self.via2(left, "ln")
+        self.via2(right, "ln.r")
+        pen.box("met3", left - 185, y["ln"] - 165, right + 185, y["ln"] + 165)
+        pen.box("met3", right - 185, y["ln.r"], right + 185, y["ln"])
+
+    def local_tracks(self, nets):
+        """met2 over the span of each local net's vias."""
+        for net in nets:
+            if net in self.reach:
+                y = self.track_y[net]
+                xs = self.reach[net]
+                self.pen.box("met2", min(xs) - 160, y - TRACK_HALF, max(xs) + 160, y + TRACK_HALF)
+
+
+# ------------------------------------------------------------------------------
+# the slice
+# ------------------------------------------------------------------------------
+CENTRE = 14   # the column of the symmetry axis of the comparator core
+
+# pair A's channels, from the n row up. The input pair's gates and the tail go
+# down to the low channel, so that the latch nodes' channel is short. The drains
+# of the input pair and the outputs share heights on either side of the axis.
+# The latch nodes swap tracks at the axis (lp on the left, lp.r on the right), so
+# each sees the same neighbours; ln crosses over lp on met3. MEMORY_PRECHARGE
+# adds the pfets that precharge dp and dn.
+LOW_A = ["INP", "INN", "tail"]
+TRACKS_A = ["clk", ("dp", "dn"), ("lp", "ln.r"), ("ln", "lp.r"), ("OUTP", "OUTN")]
+MEMORY_PRECHARGE = True
+# channel B: the strobe, clkn and clk each between tracks that stand still at the
+# strobe's edges, since clkn moves against both of the others
+TRACKS_B = ["EN", "STB", "OUTN", "clkn", "OUTP", "memb", "Q", "clk", ("INP", "INN")]
+GLOBAL = {"A": {"INP"}, "B": {"STB"}}
+
+# met3 risers: T to the low channel and the neutralisers' gate, INP from the trunk
+# to the neutraliser, EN and Q to the top edge, the strobe and outputs between the channels
+RISERS = {"INN": col(24), "INP": col(20), "OUTP": col(2), "OUTN": col(26), "clk": col(7),
+          "EN": col(4), "Q": col(12)}
+BETWEEN = ("OUTP", "OUTN", "clk", "INP")
+
+
+def pair_a(pen, dummy=False):
+    """Comparator core: lvt input pair, latch, tail, output inverters; latch and precharge pfets."""
+    pair = Pair(pen, 1260, 420, TRACKS_A, low=LOW_A, gap=NARROW_GAP, dummy=dummy)
+    pair.rails()
+    lvt, n, down = 350, 150, "down"
+    c = CENTRE
+
+    # output inverters with the tail's two fingers, at both ends
+    pair.strip("n", 420, c - 12, [("c", "OUTP"), ("g", "lp", n, 0), ("c", "VSS"), ("g", "clk", n, 0), ("c", "tail", down)])
+    pair.strip("n", 420, c + 8, [("c", "tail", down), ("g", "clk", n, 0), ("c", "VSS"), ("g", "ln.r", n, 0), ("c", "OUTN")])
+
+    # latch nfets and the input pair
+    pair.strip("n", 420, c - 6, [("c", "dp"), ("g", "ln", n, 0), ("c", "lp")])
+    pair.strip("n", 1260, c - 2, [("c", "dp"), ("g", "INP", lvt, 0, down), ("c", "tail", down),
+                                  ("g", "INN", lvt, 0, down), ("c", "dn")])
+    pair.strip("n", 420, c + 4, [("c", "ln.r"), ("g", "lp.r", n, 0), ("c", "dn")])
+    pair.lvt(c - 6, c + 6, 1260)
+
+    # latch pfets and precharge (M5 M7 | M8 M6)
+    pair.strip("p", 420, c - 4, [("c", "VDD"), ("g", "ln", n, 0), ("c", "lp"), ("g", "clk", n, 0),
+                                 ("c", "VDD"), ("g", "clk", n, 0), ("c", "ln.r"), ("g", "lp.r", n, 0), ("c", "VDD")])
+
+    # output inverter pfets, sharing VDD with the dp and dn precharge
+    left, right = [("c", "OUTP"), ("g", "lp", n, 0), ("c", "VDD")], [("c", "VDD"), ("g", "ln.r", n, 0), ("c", "OUTN")]
+    if MEMORY_PRECHARGE:
+        left, right = left + [("g", "clk", n, 0), ("c", "dp")], [("c", "dn"), ("g", "clk", n, 0)] + right
+    pair.strip("p", 420, c - 12, left)
+    pair.strip("p", 420, c + 12 - len(right) + 1, right)
+
+    if not dummy:
+        # outputs run to the axis, so that both latch nodes see both outputs alike
+        pair.reach["OUTP"].append(col(c - 1))
+        pair.reach["OUTN"].append(col(c + 1))
+        pair.swap_latch_nodes()
+    return pair
+
+
+def pair_b(pen, vdd_y, dummy=False):
+    """Strobe gate, set-reset latch and kickback neutralisers, flipped onto pair A's VDD rail at vdd_y."""
+    pair = Pair(pen, 640, 1260, TRACKS_B, dummy=dummy)
+    pen.dy = vdd_y + pair.vdd_y
+    pair.rails()
+    n = 150
+
+    # strobe NAND (EN over CLKC) and inverter
+    pair.strip("n", 640, 1, [("c", "clkn"), ("g", "EN", n, 0), ("g", "STB", n, 1), ("c", "VSS"),
+                             ("g", "clkn", n, 0), ("c", "clk")])
+    pair.strip("p", 420, 1, [("c", "VDD"), ("g", "STB", n, 0), ("c", "clkn"), ("g", "EN", n, 0), ("c", "VDD")])
+    pair.strip("p", 1260, 27, [("c", "VDD"), ("g", "clkn", n, 0), ("c", "clk")])
+
+    # NOR latch: S = OUTP, R = OUTN, Q the latch node
+    pair.strip("n", 420, 8, [("c", "VSS"), ("g", "OUTN", n, 0), ("c", "Q"), ("g", "memb", n, 0), ("c", "VSS"),
+                             ("g", "Q", n, 0), ("c", "memb"), ("g", "OUTP", n, 0), ("c", "VSS")])
+    pair.strip("p", 840, 8, [("c", "VDD"), ("g", "OUTP", n, 0), ("g", "Q", n, 1), ("c", "memb")])
+    pair.strip("p", 1260, 14, [("c", "Q"), ("g", "memb", n, 0), ("g", "OUTN", n, 1), ("c", "VDD")])
+
+    # kickback neutralisers, sharing the strobe between them
+    pair.strip("n", 420, 18, [("c", "clk"), ("g", "INP", 1200, 0), ("c", "clk"), ("g", "INN", 1200, 0), ("c", "clk")])
+    pair.lvt(18, 26, 420)
+    return pair
+
+
+def draw_slice(layout, name, dummy):
+    cell = layout.create_cell(name)
+    a = pair_a(Pen(cell), dummy)
+    b = pair_b(Pen(cell, flip=True), a.vdd_y, dummy)
+    height = b.pen.dy           # top VSS rail centre
+    if not dummy:
+        b_top = height
+        for net, x in RISERS.items():
+            if net in BETWEEN:
+                a.via2(x, net)
+                b.via2(x, net)
+                Pen(cell).box("met3", x - 150, a.track_y[net], x + 150, b.pen.y(b.track_y[net]))
+            elif net == "INN":
+                a.via2(x, net)
+                b.via2(x, net)
+                Pen(cell).box("met3", x - 150, a.track_y[net], x + 150, b_top + 400)
+            else:
+                b.via2(x, net)
+                Pen(cell).box("met3", x - 150, b.pen.y(b.track_y[net]), x + 150, b_top + 400)
+        a.local_tracks([net for net in a.track_y if net not in GLOBAL["A"]])
+        b.local_tracks([net for net in b.track_y if net not in GLOBAL["B"]])
+    return cell, a, b, height
+
+
+# ------------------------------------------------------------------------------
+# the strobe row: input inverter and four segment drivers
+# ------------------------------------------------------------------------------
+TRACKS_S = ["CLKC", "sa1", "sa2", "stb"]
+
+
+def strobe_row(top, width, x_array):
+    """The strobe tree under the array, a flipped pair sharing the array's VSS rail.
+    The input inverter at the centre drives sa1 (a quarter to three quarters of the
+    array), which feeds sa2 at both quarter points; each half of sa2 spans an eighth
+    to three eighths, where the segment drivers take it, so every driver is the same
+    length of wire from the input inverter."""
+    pen = Pen(top, flip=True, dy=0)
+    pair = Pair(pen, 1260, 1260, TRACKS_S, x0=x_array, width=width)
+    pair.rails()
+    span = SLICES * SLICE_W
+    n = 150
+
+    def at(fraction, columns):
+        """the first column of a strip of this many columns centred on fraction of the array"""
+        return round((fraction * span - PITCH // 2) / PITCH) - columns // 2
+
+    # the input inverter: three n fingers and six p fingers of 1.26 um
+    first = at(0.5, 13)
+    pair.strip("n", 1260, first + 2, [("c", "VSS"), ("g", "CLKC", n, 0), ("c", "sa1"), ("g", "CLKC", n, 0),
+                                      ("c", "VSS"), ("g", "CLKC", n, 0), ("c", "sa1")])
+    pair.strip("p", 1260, first, [("c", "VDD")] + [("g", "CLKC", n, 0), ("c", "sa1"), ("g", "CLKC", n, 0), ("c", "VDD")] * 3)
+    centre_x = []
+    for segment in range(SEGMENTS):
+        fraction = (2 * segment + 1) / (2 * SEGMENTS)
+        first = at(fraction, 9)
+        pair.strip("n", 1260, first + 2, [("c", "stb"), ("g", "sa2", n, 0), ("c", "VSS"), ("g", "sa2", n, 0), ("c", "stb")])
+        pair.strip("p", 1260, first, [("c", "VDD")] + [("g", "sa2", n, 0), ("c", "stb"), ("g", "sa2", n, 0), ("c", "VDD")] * 2)
+        centre_x.append(x_array + round(fraction * span))
+        for net in ("stb", "sa2"):
+            pair.reach[f"{net}{segment}"] = pair.reach.pop(net)
+    # tracks: CLKC at the centre, sa1 over the middle half, sa2 in two halves, stb under each driver
+    y = pair.track_y
+    reach = pair.reach
+    pen.box("met2", min(reach["CLKC"]) - 160, y["CLKC"] - TRACK_HALF, max(reach["CLKC"]) + 160, y["CLKC"] + TRACK_HALF)
+    quarter = [x_array + round(f * span) for f in (0.25, 0.75)]
+    pen.box("met2", quarter[0] - 160, y["sa1"] - TRACK_HALF, quarter[1] + 160, y["sa1"] + TRACK_HALF)
+    for q, side in zip(quarter, (0, 1)):
+        xs = reach[f"sa2{2 * side}"] + reach[f"sa2{2 * side + 1}"] + [q]
+        pen.box("met2", min(xs) - 160, y["sa2"] - TRACK_HALF, max(xs) + 160, y["sa2"] + TRACK_HALF)
+        # the jog from sa1 to sa2
+        pair.via1(q, y["sa1"])
+        pair.via1(q, y["sa2"])
+        pen.box("met1", q - 70, y["sa1"], q + 70, y["sa2"])
+    for segment, x in enumerate(centre_x):
+        xs = reach[f"stb{segment}"]
+        pen.box("met2", min(xs) - 160, y["stb"] - TRACK_HALF, max(xs) + 160, y["stb"] + TRACK_HALF)
+    return pair, centre_x
+
+
+# ------------------------------------------------------------------------------
+# the array
+# ------------------------------------------------------------------------------
+def label(cell, layer, text, x, y):
+    cell.shapes(cell.layout().layer(*LABEL[layer])).insert(db.Text(text, db.Trans(db.Vector(x, y))))
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("venrank_array")
+    slice_cell, a, b, height = draw_slice(layout, "venrank_slice", dummy=False)
+    dummy_cell, *_ = draw_slice(layout, "venrank_slice_dummy", dummy=True)
+
+    end = 3000                     # the supply straps beyond each dummy slice
+    x_first = end + SLICE_W        # the first active slice
+    for i in range(SLICES):
+        top.insert(db.CellInstArray(slice_cell.cell_index(), db.Trans(db.Vector(x_first + i * SLICE_W, 0))))
+    for x in (end, x_first + SLICES * SLICE_W):
+        top.insert(db.CellInstArray(dummy_cell.cell_index(), db.Trans(db.Vector(x, 0))))
+    x_end = x_first + (SLICES + 1) * SLICE_W + end
+    span = SLICES * SLICE_W
+    pen = Pen(top)
+    b_pen = Pen(top, flip=True, dy=height)
+
+    # the input trunk, the whole length of channel A, labelled at the left edge
+    y_inp = a.track_y["INP"]
+    pen.box("met2", 0, y_inp - TRACK_HALF, x_end, y_inp + TRACK_HALF)
+    label(top, "met2", "INP", 100, y_inp)
+
+    # strobe segments in channel B, each over its 16 slices
+    per = SLICES // SEGMENTS
+    y_stb = b_pen.y(b.track_y["STB"])
+    for segment in range(SEGMENTS):
+        x1 = x_first + segment * per * SLICE_W
+        pen.box("met2", x1 + 200, y_stb - TRACK_HALF, x1 + per * SLICE_W - 200, y_stb + TRACK_HALF)
+
+    # strobe tree under the array, risers from each driver up to its segment
+    row, centres = strobe_row(top, span, x_first)
+    s_pen = row.pen
+    for segment, x in enumerate(centres):
+        y_low = s_pen.y(row.track_y["stb"])
+        s_pen.centred("via2", x, row.track_y["stb"], 100, 100)
+        s_pen.centred("met2", x, row.track_y["stb"], 140, 185)
+        s_pen.centred("met3", x, row.track_y["stb"], 185, 165)
+        pen.centred("via2", x, y_stb, 100, 100)
+        pen.centred("met2", x, y_stb, 140, 185)
+        pen.centred("met3", x, y_stb, 185, 165)
+        pen.box("met3", x - 150, y_low, x + 150, y_stb)
+    # CLKC from the bottom edge
+    x_c = x_first + span // 2 + 2 * PITCH
+    y_clkc = s_pen.y(row.track_y["CLKC"])
+    bottom = s_pen.y(row.vdd_y) - 600
+    s_pen.centred("via2", x_c, row.track_y["CLKC"], 100, 100)
+    s_pen.centred("met2", x_c, row.track_y["CLKC"], 140, 185)
+    s_pen.centred("met3", x_c, row.track_y["CLKC"], 185, 165)
+    pen.box("met3", x_c - 150, bottom, x_c + 150, y_clkc + 165)
+    label(top, "met3", "CLKC", x_c, bottom + 150)
+
+    # rails beyond the slices, and straps joining the three VSS and two VDD rails
+    vss = [0, height]
+    vdd = [a.vdd_y, s_pen.y(row.vdd_y)]
+    for x1, x2 in ((0, x_first - SLICE_W), (x_first + (SLICES + 1) * SLICE_W, x_end)):
+        for y in vss + vdd:
+            pen.box("met1", x1, y - 240, x2, y + 240)
+        for x, rails in ((x1 + 700 if x1 == 0 else x2 - 700, vss), (x1 + 2100 if x1 == 0 else x2 - 2100, vdd)):
+            pen.box("met3", x - 500, min(rails) - 300, x + 500, max(rails) + 300)
+            for y in rails:
+                for dx in (-250, 250):
+                    pen.centred("via", x + dx, y, 75, 75)
+                    pen.centred("via2", x + dx, y, 100, 100)
+                pen.centred("met2", x, y, 450, 240)
+    # the strobe row's VDD rail runs only under the slices: carry it to the straps
+    y = vdd[1]
+    pen.box("met1", x_first - SLICE_W, y - 240, x_first, y + 240)
+    pen.box("met1", x_first + span, y - 240, x_first + (SLICES + 1) * SLICE_W, y + 240)
+    label(top, "met1", "VSS", 200, 0)
+    label(top, "met1", "VDD", 200, a.vdd_y)
+
+    # pins on the top edge
+    for i in range(SLICES):
+        x0 = x_first + i * SLICE_W
+        label(top, "met3", f"T{FIRST_TAP + i}", x0 + RISERS["INN"], height + 250)
+        label(top, "met3", f"EN{i}", x0 + RISERS["EN"], height + 250)
+        label(top, "met3", f"Q{i}", x0 + RISERS["Q"], height + 250)
+
+    OUT.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUT))
+    box = top.dbbox()
+    print(f"wrote {OUT.relative_to(ROOT)}: {box.width():.2f} x {box.height():.2f} um, "
+          f"{box.width() * box.height() / 1e6:.4f} mm2, slice {SLICE_W / 1000:.2f} x {height / 1000:.2f} um")
+
+
+if __name__ == "__main__":
+    main()

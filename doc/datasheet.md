@@ -2,17 +2,21 @@
 
 ## 1 Description
 
-venrank is a 4-bit, 200 MS/s flash ADC hard macro for SKY130. Sixty-four minimum-size
-StrongARM comparators sample one held input. At reset release one ascending sweep of the
-ladder DAC records each comparator's first trip, keeps the comparator nearest each of the
-15 code thresholds and powers the other 49 down. A counting encoder adds the 15 kept
-outputs, so DOUT never depends on which comparator serves which code. The approach follows
-"Digital Calibration Incorporating Redundancy of Flash ADCs" (Flynn, Donovan and Sattler,
-sections II and V).
+venrank is a 4-bit, 200 MS/s flash ADC hard macro for SKY130. Sixty-four StrongARM
+comparators without preamplifiers sample one held input. At reset release one ascending
+sweep of the ladder DAC records each comparator's first trip, keeps the comparator nearest
+each of the 15 code thresholds and powers the other 49 down. A counting encoder adds the
+15 kept outputs, so DOUT never depends on which comparator serves which code. The approach
+follows "Digital Calibration Incorporating Redundancy of Flash ADCs" (Flynn, Donovan and
+Sattler, sections II and V).
 
-Every figure below names the run that made it and whether it comes from the schematic, an
-extracted layout or the model. No layout and no model exist yet, so every figure is
-schematic.
+The comparators' lvt input pairs are W 1.26 um by L 0.35 um, seven times the minimum gate
+area, because the minimum pair does not decide in time at the bottom tap at slow_cold
+(section 5). Their offset sigma is therefore 12 to 13 mV rather than the 31 to 40 mV of a
+minimum pair, and the calibration still carries the DNL.
+
+Every figure below names the run that made it and whether it comes from the schematic or
+an extracted layout. No model exists yet.
 
 ## 2 Pins
 
@@ -38,9 +42,12 @@ The macro has the pins below.
 ### 3.1 Conversion
 
 The sampling switch tracks VIN while CLK is low and opens on the CLK rise. The enabled
-comparators are strobed about 130 ps after the switch opens, and their SR latches hold each
-decision through the next precharge. The engine captures the 15 kept outputs on the next
-CLK rise, adds them in two stages and presents DOUT on the third rise after the sample.
+comparators' tails turn on 165 to 260 ps after both switch gates have turned off, 0.38 to
+0.57 ns after the CLK rise across the corners, when the held input has settled within
+0.04 mV. Each comparator's set-reset latch holds its decision through the next precharge.
+The engine takes the 15 kept outputs on the next CLK rise, adds them in two stages and
+presents DOUT on the third rise after the sample. A disabled comparator takes no strobe and
+its latch keeps its last decision, so the engine masks Q with EN.
 
 ### 3.2 Calibration
 
@@ -50,13 +57,18 @@ The engine then switches the sampler to the DAC, dwells three cycles on code 0 a
 DAC from 0.700 to 1.100 V, one 5 mV code a cycle, presenting each code on the CLK fall.
 Each comparator's first trip is recorded. For code k the candidate whose trip lies nearest
 V_k within half an LSB is kept. A code with no candidate raises CAL_FLAG and takes the
-nearest unused comparator with a valid trip code. Calibration ends 90 cycles after reset
-release, when the kept 15 are enabled and CAL_DONE rises.
+nearest unused comparator with a valid trip code. Calibration ends about 90 cycles after
+reset release (96 at most), when the kept 15 are enabled and CAL_DONE rises.
+
+DOUT is valid from the fourth CLK rise after CAL_DONE. The three codes before it come from
+samples still taken on the DAC path at its last code. VIN must stay within 0.64 to 1.16 V
+from reset release until CAL_DONE, because below about 0.5 V the input mux starts to leak
+into the DAC path (section 5).
 
 ### 3.3 Test mode
 
 With TEST high at reset release the same sweep runs with every comparator enabled. The
-strobe then stops and SDO shifts out the 64 trip codes, 7 bits each, comparator 0 and the
+strobe and the sampler clock then stop and SDO shifts out the 64 trip codes, 7 bits each, comparator 0 and the
 most significant bit first, while SDO_EN is high (448 cycles). A code of 0 means a trip at
 or below the bottom tap, and 127 means no trip. Dropping TEST after the dump applies the
 selection. Every other change of TEST is ignored until the next reset release.
