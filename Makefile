@@ -57,11 +57,18 @@ crossings:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because the array's runs fit in the
+# cores that the whole-circuit runs leave idle. Each log is printed when its
+# run ends, and check fails if either run fails.
 check: test layout
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
-	done
+	@mkdir -p build/check
+	@pids=""; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config -j $(JOBS) > build/check/$$name.log 2>&1; \
+		  status=$$?; echo "== signoff run $$config"; cat build/check/$$name.log; exit $$status ) & \
+		pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; exit $$failed
 
 clean:
 	rm -rf build

@@ -3,10 +3,17 @@
 venrank is a 4-bit, 200 MS/s flash ADC hard macro for the receive baseband of SKY130
 radio chips. Its accuracy comes from calibrated comparator redundancy rather than from
 matching, after "Digital Calibration Incorporating Redundancy of Flash ADCs" (Flynn,
-Donovan and Sattler, sections II and V). Sixty-four minimum-size StrongARM latches look at
-one held input. At reset release one ascending sweep of the ladder DAC records each
-comparator's first trip, keeps the 15 comparators nearest the code thresholds and powers
-the other 49 down. A counting encoder adds the outputs of the kept comparators.
+Donovan and Sattler, sections II and V). Sixty-four StrongARM latches without
+preamplifiers look at one held input. At reset release one ascending sweep of the ladder
+DAC records each comparator's first trip, keeps the 15 comparators nearest the code
+thresholds and powers the other 49 down. A counting encoder adds the outputs of the kept
+comparators.
+
+The comparators' lvt input pairs are W 1.26 um by L 0.35 um, seven times the minimum gate
+area. The minimum pair (0.42 um by 0.15 um) has a 0.70 V threshold at ss and -40 C and does
+not decide in time on the 0.74 V bottom tap, so the specification's minimum-size latches
+are not met yet. The larger pair gives an offset sigma of 12 to 13 mV, and the calibration
+still carries the DNL. The sweep of pair sizes is kept in the comparator pair size note.
 
 ## 1 Block diagram
 
@@ -64,7 +71,16 @@ exists yet.
 
 Two commands set everything up. `make` builds the logic and runs the whole circuit at the
 typical corner. `make check` runs what CI runs: the pytest suite of the measurement code,
-then `signoff run` on every configuration in `signoff/`.
+the array's layout, then `signoff run` on every configuration in `signoff/`. Other targets
+run what CI does not.
+
+| target | runs |
+|---|---|
+| `make trips` | the trips bench at one corner (`CORNER=slow_cold`), seeds 1 and 2 |
+| `make full250` | the whole circuit at 250 MS/s at slow_cold |
+| `make cost` | 20 strobed whole-circuit cycles at slow_cold, printing the CPU seconds a cycle |
+| `make crossings` | the block benches at the crossings of supply, process and passives |
+| `make layout-plot` | the layout picture in `doc/` |
 
 The project needs these tools on the machine, which CI does not build:
 
@@ -73,7 +89,7 @@ The project needs these tools on the machine, which CI does not build:
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE and `d_cosim` | every transistor bench |
 | Icarus Verilog 13 (with libvvp) | the calibration engine inside ngspice, and the logic testbench |
-| the SKY130 kit under `$PDK_ROOT` | device models |
+| the SKY130 kit under `$PDK_ROOT` | device models, and the KLayout and Magic rule decks that `signoff` runs |
 
 Figures not yet met, and parts not yet built, are listed in `signoff/pending`, which CI
 prints. While they stand, `signoff run` ends in SIGNOFF OPEN rather than SIGNOFF PASS.
@@ -84,8 +100,9 @@ prints. While they stand, `signoff run` ends in SIGNOFF OPEN rather than SIGNOFF
 |---|---|
 | `spice/` | one block a file, hand-written subcircuits with the reason for each size |
 | `rtl/` | calibration engine and counting encoder, SystemVerilog |
-| `benches/` | ngspice decks and the bench-side search controller |
+| `benches/` | ngspice decks, the trips bench's search control loop, and the configurations of the benches outside CI |
 | `meas/` | Python measurements that the benches run after ngspice |
-| `tests/` | pytest suite, `tests/cases` (project inputs), `tests/fixtures`, `tests/faults` |
+| `layout/` | the klayout.db script that draws the comparator array, and its picture |
+| `tests/` | pytest suite and `tests/faults` (planted faults) |
 | `signoff/` | signoff configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failure notes, plots |

@@ -99,26 +99,35 @@ mismatch seed (nominal where none), and each was made by `signoff sim` on the sc
 
 ## 5 Limitations
 
-The sampler's bandwidth through the bench's 50 ohm source is 0.54 GHz at slow_cold against
-the plan's 1 GHz, because 50 ohm and the 3 pF hold capacitor alone give about 0.9 GHz at
-the high capacitance corner.
+The comparator's lvt input pair is W 1.26 um, L 0.35 um rather than the minimum size. At
+0.42 um by 0.15 um the device's threshold at ss and -40 C is 0.70 V, so the bottom
+comparator at 0.74 V carries about 1 uA and does not decide in time. The comparator pair
+size note keeps the sweep of pair sizes.
 
-The comparator's lvt input pair is W 1.26 um, L 0.35 um rather than the minimum size.
-At 0.42 um by 0.15 um the device's threshold at ss and -40 C is 0.70 V, so the bottom
-comparator at 0.74 V carried about 1 uA and did not decide within 2 ns. The larger pair
-gives 1.03 ns there, and an offset sigma of 11 to 14 mV instead of 31 to 40 mV, so the
-design point of minimum-size latches is not met yet. Offsets also carry a systematic part
-of up to 16 mV that depends on the impedance behind INP and INN. The charge of the
-kickback neutralisers returns at the strobe edge while the pair draws charge through the
-integration. Calibration removes it as long as it is the same with 64 and with 15
-comparators strobed, which the trips bench is meant to show.
+The drawn array (916.8 um by 27.1 um, 0.0248 mm2) passes DRC and LVS, but its wiring puts
+4.6 fF on each latch node and 62 fF on each strobe segment line, against 0.5 and 15 fF
+estimated. The extracted array then decides in 1.61 ns at tt and 85 C, and comparator 0
+never resolves within the strobe at slow_cold. Every whole-circuit figure is therefore
+still taken on the array's schematic, which no longer carries wire loads.
 
-An input within about 2 uV of a comparator's trip point at slow_cold resolves only just
-before the capture on the CLK fall, and its latch output reads mid-rail (0.58 to 1.07 V) at
-that instant. In one earlier run both comparator outputs were unresolved at the capture,
-and the SR latch kept its previous value. The engine's input bridge then reads Q against
-half the supply, so DOUT at such an input is k - 1 or k for the transition k concerned,
-and never an unknown value.
+The comparators' kickback in the first 100 ps of a decision moves the held input by more
+with 64 comparators strobed (calibration) than with 15 (conversion). Bisection of one trip
+point gives 7.0 mV at tt and 5.1 mV at slow_cold, against the 5 mV budget. The shift is
+common to every code, so it narrows codes 0 and 15 rather than the inner codes.
 
-The trips bench, the 250 MS/s bench and the model are not
-run in CI, and the rows that need them stand in `signoff/pending`.
+The sampler's bandwidth through the bench's 50 ohm source is 0.38 GHz at slow_cold against
+the plan's 1 GHz. The static CAL mux and its 1 pF node capacitor, which hold VIN and VDAC
+within 0.9 mV, cost about 30% of it.
+
+Below about 0.5 V at fast_hot (0.3 V at tt) the VIN mux's native nfet conducts with its
+gate at 0 V. During calibration it then pulls the DAC path toward VIN, and trips are
+recorded late (3 to 4 mV at 0.45 V, about 80 mV at 0.2 V), mostly without CAL_FLAG. VIN
+must therefore stay within 0.64 to 1.16 V from reset release until CAL_DONE.
+
+An input within a few microvolts of a comparator's trip point at slow_cold resolves only
+just before the capture on the CLK fall. The engine's input bridge reads Q against half
+the supply, so DOUT at such an input is k - 1 or k for the transition k concerned, and
+never an unknown value.
+
+The real-number model, the logic's OpenROAD flow and their rows are not built yet, and
+stand in `signoff/pending` with every other figure not yet met.
