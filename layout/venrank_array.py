@@ -38,8 +38,9 @@ SLICES, SEGMENTS, FIRST_TAP = 64, 4, 8
 L = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
      "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
      "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+     "via3": (70, 44), "met4": (71, 20),
      "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44)}
-LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 # all lengths in nm
 PITCH = 460           # column grid of gates and contacts, and of channel tracks
@@ -275,7 +276,8 @@ MEMORY_PRECHARGE = True
 # channel B: the strobe, clkn and clk each between tracks that stand still at the
 # strobe's edges, since clkn moves against both of the others
 TRACKS_B = ["EN", "STB", "OUTN", "clkn", "OUTP", "memb", "Q", "clk", ("INP", "INN")]
-GLOBAL = {"A": {"INP"}, "B": {"STB"}}
+GLOBAL = {"A": {"INP"}, "B": set()}
+STROBE_HALF = 200     # half the width of a strobe segment line on met4
 
 # met3 risers: T to the low channel and the neutralisers' gate, INP from the trunk
 # to the neutraliser, EN and Q to the top edge, the strobe and outputs between the channels
@@ -365,6 +367,14 @@ def draw_slice(layout, name, dummy):
             else:
                 b.via2(x, net)
                 Pen(cell).box("met3", x - 150, b.pen.y(b.track_y[net]), x + 150, b_top + 400)
+
+        # the strobe drops from its segment line on met4 beside its two gates
+        x, y = col(2), b.pen.y(b.track_y["STB"])
+        b.via2(x, "STB")
+        Pen(cell).centred("met3", x, y, 250, 250)
+        Pen(cell).centred("via3", x, y, 100, 100)
+        Pen(cell).centred("met4", x, y, 200, STROBE_HALF)
+
         a.local_tracks([net for net in a.track_y if net not in GLOBAL["A"]])
         b.local_tracks([net for net in b.track_y if net not in GLOBAL["B"]])
     return cell, a, b, height
@@ -455,12 +465,14 @@ def main():
     pen.box("met2", 0, y_inp - TRACK_HALF, x_end, y_inp + TRACK_HALF)
     label(top, "met2", "INP", 100, y_inp)
 
-    # strobe segments in channel B, each over its 16 slices
+    # Strobe segments run on met4 over channel B, each over its 16 slices. On the
+    # met2 track between EN and OUTN a segment carried 62 fF, mostly to its
+    # neighbours and the rails.
     per = SLICES // SEGMENTS
     y_stb = b_pen.y(b.track_y["STB"])
     for segment in range(SEGMENTS):
         x1 = x_first + segment * per * SLICE_W
-        pen.box("met2", x1 + 200, y_stb - TRACK_HALF, x1 + per * SLICE_W - 200, y_stb + TRACK_HALF)
+        pen.box("met4", x1 + 200, y_stb - STROBE_HALF, x1 + per * SLICE_W - 200, y_stb + STROBE_HALF)
 
     # strobe tree under the array, risers from each driver up to its segment
     row, centres = strobe_row(top, span, x_first)
@@ -470,9 +482,9 @@ def main():
         s_pen.centred("via2", x, row.track_y["stb"], 100, 100)
         s_pen.centred("met2", x, row.track_y["stb"], 140, 185)
         s_pen.centred("met3", x, row.track_y["stb"], 185, 165)
-        pen.centred("via2", x, y_stb, 100, 100)
-        pen.centred("met2", x, y_stb, 140, 185)
-        pen.centred("met3", x, y_stb, 185, 165)
+        pen.centred("via3", x, y_stb, 100, 100)
+        pen.centred("met3", x, y_stb, 190, 190)
+        pen.centred("met4", x, y_stb, 200, STROBE_HALF)
         pen.box("met3", x - 150, y_low, x + 150, y_stb)
     # CLKC from the bottom edge
     x_c = x_first + span // 2 + 2 * PITCH
