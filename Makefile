@@ -58,13 +58,15 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, because the array's runs fit in the
-# cores that the whole-circuit runs leave idle. Each log is printed when its
-# run ends, and check fails if either run fails.
+# cores that the whole-circuit runs leave idle. The trips runs set the length
+# of CI, so every other configuration runs at a lower priority. Each log is
+# printed when its run ends, and check fails if either run fails.
 check: test layout
 	@mkdir -p build/check
 	@pids=""; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		( $(SIGNOFF) run $$config -j $(JOBS) > build/check/$$name.log 2>&1; \
+		priority=10; [ $$name = venrank ] && priority=0; \
+		( nice -n $$priority $(SIGNOFF) run $$config -j $(JOBS) > build/check/$$name.log 2>&1; \
 		  status=$$?; echo "== signoff run $$config"; cat build/check/$$name.log; exit $$status ) & \
 		pids="$$pids $$!"; \
 	done; \

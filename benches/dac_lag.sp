@@ -71,8 +71,9 @@ xarray vs
 * ==============================================================================
 * Code 30 for 3 cycles, then one code a cycle up to 40. Each change comes
 * sel_delay after a CLK rise with 60 ps edges, as from the calibration flops. The
-* default is clock-to-output of flops on the rise, and 2.85 ns models flops on the fall.
-.param sel_delay=0.35n
+* default of 2.85 ns is the engine's select, which moves at the CLK fall; 0.35 ns
+* models flops on the rise.
+.param sel_delay=2.85n
 vselc0 selc0 0 pwl(0 0)
 vselc1 selc1 0 pwl(0 0)
 vselc2 selc2 0 pwl(0 0)

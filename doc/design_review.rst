@@ -189,15 +189,17 @@ none, and the test or run that covers it.
      - serious
      - One trips run carries every corner row. The slice lost six devices, the engine's
        output delay rose to 200 ps and trtol returned to 7, which brought a strobed cycle
-       at slow_cold from 8.8 to 3.5 s.
+       at slow_cold from 8.8 to 3.5 s. The sampler mux, the later strobe and the dp and dn
+       precharge raised it again to 7.8 s, over the 5 s budget, and the CI time follows.
      - ``cost`` bench (``make cost``) and the simulation cost note.
    * - L3
      - The documents called the comparators minimum-size while the pair is seven times
        the minimum gate area.
      - moderate
      - The README and datasheet state the size and its reason, and the comparator design
-       note keeps the sweep of pair sizes.
-     - Reading the documents.
+       pair size note keeps the sweep of three pair sizes.
+     - ``decide`` at slow_cold and -40 C and ``cmp_offset`` at slow_cold, seeds 1 and 2,
+       at each of the three sizes (comparator input pair size note).
    * - L4
      - dp and dn were not precharged, so a strong decision could move the next trip.
      - serious until shown

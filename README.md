@@ -13,7 +13,7 @@ The comparators' lvt input pairs are W 1.26 um by L 0.35 um, seven times the min
 area. The minimum pair (0.42 um by 0.15 um) has a 0.70 V threshold at ss and -40 C and does
 not decide in time on the 0.74 V bottom tap, so the specification's minimum-size latches
 are not met yet. The larger pair gives an offset sigma of 12 to 13 mV, and the calibration
-still carries the DNL. The sweep of pair sizes is kept in the comparator pair size note.
+still carries the DNL. The sweep of pair sizes is kept in the comparator input pair size note.
 
 ## 1 Block diagram
 

@@ -101,14 +101,16 @@ mismatch seed (nominal where none), and each was made by `signoff sim` on the sc
 
 The comparator's lvt input pair is W 1.26 um, L 0.35 um rather than the minimum size. At
 0.42 um by 0.15 um the device's threshold at ss and -40 C is 0.70 V, so the bottom
-comparator at 0.74 V carries about 1 uA and does not decide in time. The comparator pair
-size note keeps the sweep of pair sizes.
+comparator at 0.74 V carries about 1 uA and does not decide in time. The comparator input
+pair size note keeps the sweep of three pair sizes: at slow_cold and -40 C only the chosen
+size decides within 1.5 ns (1.13 ns, against 1.58 ns at 0.84 um by 0.25 um).
 
 The drawn array (916.8 um by 27.1 um, 0.0248 mm2) passes DRC and LVS, but its wiring puts
-4.6 fF on each latch node and 62 fF on each strobe segment line, against 0.5 and 15 fF
-estimated. The extracted array then decides in 1.61 ns at tt and 85 C, and comparator 0
-never resolves within the strobe at slow_cold. Every whole-circuit figure is therefore
-still taken on the array's schematic, which no longer carries wire loads.
+4.4 fF on each latch node and about 56 fF on each strobe segment line, against 0.5 and
+15 fF estimated. The extracted array then misses the 1.5 ns decision time at the bottom
+tap at tt and -40 C, and comparator 0 never resolves within the strobe at slow_cold. Every
+whole-circuit figure is therefore still taken on the array's schematic, which no longer
+carries wire loads.
 
 The comparators' kickback in the first 100 ps of a decision moves the held input by more
 with 64 comparators strobed (calibration) than with 15 (conversion). Bisection of one trip

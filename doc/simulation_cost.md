@@ -35,14 +35,63 @@ lowers to 1. Together the changes cut the cost of a strobed cycle at slow_cold f
 Two precharge pfets on dp and dn were added to each comparator afterwards for its memory,
 so a slice has 31 devices.
 
-## 2 Accuracy of the truncation tolerance
+The sampler's static CAL mux, the strobe timing of the clock buffer and the precharge
+pfets then raised the cost again. On 2026-12-23 `make cost` on an otherwise idle machine
+gave the figures in the first row below for the tree as committed; the other rows are
+copies of that tree run side by side with eight other simulations.
 
-The `full` bench was run at tt on the same netlists with trtol 1 and with xtrtol 7. The
-table below compares the figures.
+| attempt (committed tree of 2026-12-23)                                     | points a cycle | Newton iterations a point | CPU s a cycle |
+|----------------------------------------------------------------------------|----------------|---------------------------|---------------|
+| as committed, idle machine (`make cost`)                                    | 100.6          |                           | 7.83          |
+| as committed, loaded machine                                               | 100.6          | 4.9                       | 8.97          |
+| without the dp and dn precharge pfets (29 devices a slice)                 | 99.9           |                           | 8.79          |
+| abstol 100 pA and vntol 10 uV instead of 1 pA and 1 uV                     | 101.0          | 4.8                       | 9.59          |
+| abstol 100 pA alone                                                        | 101.1          | 4.8                       | 9.63          |
+
+ngspice's accounting (`rusage all`) shows where the time goes: 78% of it loads the
+matrix, that is evaluates the BSIM4 devices, at about 14 ms an iteration for the whole
+circuit, and the 20 cycles take 4.9 Newton iterations a time point, with 17% of the
+points rejected. The looser tolerances did not lower the iteration count, so they were
+not kept. The points a cycle are the same as in the 3.47 s attempt, so the rise comes
+from more iterations a point or a dearer iteration; which of the sampler mux and the
+strobe timing causes it was not found. The cost stays over the budget of 5 s a strobed
+cycle at slow_cold, and the extracted array, whose decision time is not met either, is
+not in the whole circuit yet.
+
+## 2 Trips run
+
+The trips bench was run at tt, slow_cold and fast_hot with seeds 1 and 2 on 2026-12-23
+(`signoff sim signoff/venrank.toml trips --corner tt,slow_cold,fast_hot -j 6`), six runs
+side by side with two to four other simulations, so the machine had eight to ten
+simulations on eight cores. Each run is 915 cycles. The table below gives ngspice's own
+accounting of each run and the wall time of the whole run.
+
+| corner    | seed | time points | transient CPU s | wall minutes |
+|-----------|------|-------------|-----------------|--------------|
+| tt        | 1    | 61,509      | 5,636           | 94           |
+| tt        | 2    | 61,772      | 5,605           | 94           |
+| slow_cold | 1    | 64,830      | 6,124           | 103          |
+| slow_cold | 2    | 63,973      | 6,091           | 102          |
+| fast_hot  | 1    | 60,756      | 5,472           | 92           |
+| fast_hot  | 2    | 59,922      | 5,510           | 92           |
+
+From the saved waveform of slow_cold seed 1 a strobed cycle (probes, calibration, level
+searches and ramp) takes 77 to 85 accepted time points and a dump cycle 44, so a dump cycle
+costs about half a strobed one, against the budget of a fifth. A level-search cycle at
+slow_cold took 12 s of CPU, against 7.8 s for a strobed cycle of the cost bench, because
+the input moves by tens of millivolts at every CLK fall. The trips run is twice the 45-minute
+budget, and it sets the length of CI.
+
+## 3 Accuracy of the truncation tolerance
+
+The `full` bench was run at tt without mismatch on the same netlists (the tree before the
+sampler mux and the precharge) with trtol 1 and with xtrtol 7, in scratch runs of
+`signoff sim` on 2026-12-22. The table below compares the figures. The narrowest code
+moves by 5 mV (two ramp steps) and the other figures agree.
 
 | figure              | trtol 1 | xtrtol 7 |
 |---------------------|---------|----------|
-| missing codes       |         | 0        |
-| narrowest code, mV  |         | 17.5     |
-| calibration cycles  |         | 90       |
-| power, mW           |         | 0.816    |
+| missing codes       | 0       | 0        |
+| narrowest code, mV  | 12.5    | 17.5     |
+| calibration cycles  | 90      | 90       |
+| power, mW           | 0.817   | 0.816    |
