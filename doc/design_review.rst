@@ -232,7 +232,11 @@ none, and the test or run that covers it.
      - One switch behind a static CAL mux holds VIN and VDAC within 0.9 mV, and the tails
        turn on 165 to 260 ps after both switch gates, with VS settled within 0.04 mV. The
        kickback part of the shift between 64 and 15 strobed is still 7 mV at tt
-       (bisected), against 5 mV, and stands in the pending list.
+       (bisected), against 5 mV, and stands in the pending list. The trips runs at every
+       corner then showed a spike of 16 to 42 mV on VS during the decision with 64
+       strobed (7 to 10 mV with 15), which moves trips by input level and mode, so
+       trip_dump, dnl and missing_codes stand in the pending list with their figures
+       (design failure note on the strobe's spike on VS).
      - ``sampler_timing`` and ``strobe`` benches at every corner. ``trips`` (transition
        levels and the trip dump).
    * - T1
