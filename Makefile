@@ -57,16 +57,16 @@ crossings:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, because the array's runs fit in the
-# cores that the whole-circuit runs leave idle. The trips runs set the length
-# of CI, so every other configuration runs at a lower priority. Each log is
-# printed when its run ends, and check fails if either run fails.
+# The configurations run side by side. The whole circuit takes every core but
+# one and the array's runs take that one, since a lower priority starved the
+# array's runs into their time-outs. Each log is printed when its run ends, and
+# check fails if either run fails.
 check: test layout
 	@mkdir -p build/check
 	@pids=""; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		priority=10; [ $$name = venrank ] && priority=0; \
-		( nice -n $$priority $(SIGNOFF) run $$config -j $(JOBS) > build/check/$$name.log 2>&1; \
+		cores=1; [ $$name = venrank ] && cores=$$(( $(JOBS) - 1 )); \
+		( $(SIGNOFF) run $$config -j $$cores > build/check/$$name.log 2>&1; \
 		  status=$$?; echo "== signoff run $$config"; cat build/check/$$name.log; exit $$status ) & \
 		pids="$$pids $$!"; \
 	done; \

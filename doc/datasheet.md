@@ -75,27 +75,42 @@ selection. Every other change of TEST is ignored until the next reset release.
 
 ## 4 Characteristics
 
-The table below lists the figures measured so far. Runs are named as bench, corner and
-mismatch seed (nominal where none), and each was made by `signoff sim` on the schematic.
+The table below lists the measured figures. Each names the run that made it and whether it
+comes from the schematic or the extracted layout. No model exists yet. "CI" is the run of
+`.ci/run` on a clean clone of commit c267c4f on 2026-12-23, and the other runs are
+`signoff sim` runs of the bench named, on the same design. Every whole-circuit figure is
+taken on the array's schematic (see section 5). Figures that miss the specification are
+listed in signoff/pending.
 
 | figure | value | run | source |
 |---|---|---|---|
-| missing codes after calibration, tt | 0 | full, tt, nominal | schematic |
-| narrowest code width, tt | 15.0 mV | full, tt, nominal | schematic |
-| missing codes and calibration time with mismatch | 0 codes, 90 cycles (narrowest code 7.5 and 12.5 mV) | full, tt, seeds 1 and 2 | schematic |
-| calibration time | 90 cycles (446 ns) | full, tt, nominal | schematic |
-| CAL_FLAG after calibration | low (0 V) | full, tt, nominal | schematic |
-| power, normal mode, 200 MS/s, ladder included, logic excluded | 0.885 mW | full, tt, nominal | schematic |
-| decision time at 5 mV, comparator 0 (lowest tap) | 0.50 to 1.03 ns | decide, every corner at -40 and 85 C (CI run) | schematic |
-| decision time at 5 mV, comparator 63 (highest tap) | 0.34 to 0.63 ns | decide, every corner at -40 and 85 C (CI run) | schematic |
-| comparator offset sigma | 11.4 to 14.3 mV | cmp_offset, every corner, seeds 1 and 2 | schematic |
-| ladder T0, T80, step | 0.70249 V, 1.0975 V, 4.938 mV (tt); 0.70223 V, 1.0978 V, 4.944 mV (slow_cold); 0.70283 V, 1.0972 V, 4.929 mV (fast_hot) | ladder | schematic |
-| ladder power | 0.193 mW (tt) | ladder, tt | schematic |
-| tap error from resistor mismatch, mid tap | 0.096 mV rms | ladder, tt, seeds 1 to 10 | schematic |
-| switch resistance over 0.70 to 1.10 V, worst | VIN 29.0, VDAC 92.2, fine 84.8, coarse 42.4 ohm | switch_ron, fast_hot at 1.71 V | schematic |
-| DAC lag in an ascending sweep, code presented on the CLK fall | -0.61 mV mean, 0.09 mV worst (tau 1.33 ns) | dac_lag, slow_cold, sel_delay 2.85 ns | schematic |
-| sampler f3dB through 50 ohm | 0.58 GHz (tt), 0.54 GHz (slow_cold), 0.64 GHz (fast_hot) | sampler_bw | schematic |
-| switch opening to comparator strobe | 127 ps (tt), 157 ps (slow_cold), 102 ps (fast_hot) | strobe (t_stb0 less t_open) | schematic |
+| missing codes, tt without mismatch | 0 (narrowest code 12.5 mV) | full, tt, CI | schematic |
+| calibration time, tt | 90 cycles (446 ns) | full, tt, CI | schematic |
+| CAL_FLAG after calibration, tt | low | full, tt, CI | schematic |
+| power, normal mode, 200 MS/s, ladder included, logic excluded | 1.09 mW | full, tt, CI | schematic |
+| missing codes with mismatch | 0 at tt and slow_cold; no figure at fast_hot, where the held levels read at the strobe did not rise | trips, every corner, seeds 1 and 2, CI | schematic |
+| narrowest code with mismatch | 6.9 to 12.0 mV (tt), 0 to 2.5 mV (slow_cold) | trips, seeds 1 and 2, CI | schematic |
+| calibration time to SDO_EN with mismatch | 90 cycles at every corner and seed | trips, CI | schematic |
+| calibrated DNL | 0.85 LSB (tt, seed 2), 0.78 and 3.0 LSB (slow_cold); no figure at tt seed 1 and fast_hot | trips, CI | schematic |
+| dumped trip against bisected trip | 0.86 steps (tt, seed 1), 3.0 and 3.5 (fast_hot), 16 and 21 (slow_cold) | trips, CI | schematic |
+| decision time at 5 mV, comparator 0 (bottom tap), worse sign | 0.49 to 1.03 ns | decide, every corner at -40 and 85 C, CI | schematic |
+| decision time at 5 mV, comparator 63 (top tap), worse sign | 0.30 to 0.55 ns | decide, every corner at -40 and 85 C, CI | schematic |
+| decision time at 5 mV, comparator 0, extracted array | 1.53 ns (tt, 85 C), 1.78 ns (tt, -40 C), 1.19 and 1.28 ns (fast_hot, 85 and -40 C); no decision within the strobe at slow_cold | decide in the array's configuration, 2026-12-23 | extracted |
+| comparator array area | 916.8 um by 27.1 um, 24,827 um2 | venrank_array, CI | layout |
+| comparator offset sigma | 12.2 to 12.9 mV | cmp_offset, every corner, seeds 1 and 2 | schematic |
+| trip shift after a strong decision of the other sign | 0.26 mV (tt), 0.15 mV (slow_cold), 0.38 mV (fast_hot) | cmp_memory | schematic |
+| kickback charge a decision | 0.19 fC (tt), 0.13 fC (slow_cold), 0.22 fC (fast_hot) | cmp_kick | schematic |
+| ladder T0, T80, step | 0.70249 V, 1.0975 V, 4.938 mV (tt) | ladder, tt | schematic |
+| switch resistance over 0.70 to 1.10 V, worst | VIN 36.3, VDAC 89.3, fine 84.8, coarse 42.4 ohm | switch_ron, fast_hot at 1.71 V | schematic |
+| DAC lag in an ascending sweep, code on the CLK fall | -0.52 mV mean, 0.13 mV worst | dac_lag, slow_cold | schematic |
+| sampler f3dB through 50 ohm | 0.41 GHz (tt), 0.38 GHz (slow_cold), 0.45 GHz (fast_hot) | sampler_bw | schematic |
+| switch gates off to comparator tails on | 204 ps (tt), 257 ps (slow_cold), 165 ps (fast_hot) | sampler_timing | schematic |
+| VIN and VDAC held levels, difference | 0.65 mV (tt), 0.89 mV (slow_cold), 0.86 mV (fast_hot) | sampler_timing | schematic |
+| 250 MS/s at slow_cold, seed 2 | no missing code, narrowest code 7.5 mV, CAL_FLAG high, 1.13 mW | full250 (`make full250`), 2026-12-23 | schematic |
+| CPU time a strobed cycle, slow_cold | 7.83 s | cost (`make cost`), 2026-12-23 | schematic |
+
+The block benches at the crossings of supply, process and passives are given in the
+crossings note.
 
 ## 5 Limitations
 

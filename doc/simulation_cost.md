@@ -82,7 +82,28 @@ slow_cold took 12 s of CPU, against 7.8 s for a strobed cycle of the cost bench,
 the input moves by tens of millivolts at every CLK fall. The trips run is twice the 45-minute
 budget, and it sets the length of CI.
 
-## 3 Accuracy of the truncation tolerance
+## 3 CI
+
+`.ci/run` on a clean clone of commit c267c4f with an empty HOME took 98 minutes on 8
+cores on 2026-12-23, against the budget of 60. It ended in SIGNOFF FAIL, because the
+planted fault of the input pair at minimum length was no longer caught (see
+signoff/pending), and every other failed item was on the pending list. The table below gives the part of each
+check, from its log.
+
+| part                                                   | minutes |
+|--------------------------------------------------------|---------|
+| pytest, logic build and layout                         | 0.5     |
+| venrank_array: drc, lvs, pex, spec and faults, side by side with venrank | 36      |
+| venrank: spec (trips, full, decide and logic)          | 91      |
+| venrank: faults                                        | 6       |
+
+The array's configuration ran at a lower priority beside the trips runs, and each of its
+six extracted decide runs stopped at its 30-minute time-out without a figure, so its row
+had no value in that run. Run on its own with two cores, the same bench took about
+8 minutes a run. `make check` now gives the array's configuration one core of its own and
+the whole circuit the other seven.
+
+## 4 Accuracy of the truncation tolerance
 
 The `full` bench was run at tt without mismatch on the same netlists (the tree before the
 sampler mux and the precharge) with trtol 1 and with xtrtol 7, in scratch runs of

@@ -32,9 +32,17 @@ many comparators are strobed, which differs between the probes, the calibration 
 normal mode. The 5 mV mode-shift budget and the 1 mV held-level budget assume a settled
 hold node and do not bound this spike.
 
+The same spike also upsets the trips measurement. It reads each test's held level on VS
+at the mid-supply crossing of CLKC, where VS has already moved by millivolts. On the ramp of
+fast_hot seed 1, 11 of the 135 held levels read there fall below the one before, so no
+code width could be taken. Read 60 ps before that crossing, or at the CLK rise, every one of
+them rises (a script over the run's saved waveform). The open brackets of the level and
+probe searches are likely the same effect.
+
 ## Fix
 
-Not fixed yet. The spike must shrink to about a millivolt during the decision window at
-every corner, for example by a neutraliser whose charge follows the tail rather than the
+Not fixed yet. The measurement must read the held level before the strobe's edge. The
+spike must shrink to about a millivolt during the decision window at every corner, for
+example by a neutraliser whose charge follows the tail rather than the
 strobe's edge, or by more hold capacitance, which costs sampler bandwidth. Until then
 missing_codes, dnl and trip_dump stand in the pending list with their figures.
