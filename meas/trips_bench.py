@@ -18,6 +18,7 @@ LEVEL_PHASE = 5
 RAMP_PHASE = 6
 TEST_COUNTS = {PROBE_PHASE: 72, LEVEL_PHASE: 135, RAMP_PHASE: 135}
 DOUT_LATENCY = 4
+HOLD_READ_LEAD = 60e-12
 WIDEST_BRACKET = 1e-3
 NOMINAL = [4 * code for code in range(1, 16)]
 
@@ -76,7 +77,9 @@ def report(folder, vdd):
     strobe_at = strobes[np.minimum(np.searchsorted(strobes, rise_at), len(strobes) - 1)]
     if np.any(rise_at <= set_at) or np.any(strobe_at <= rise_at) or np.any(strobe_at > rise_at + period / 2):
         raise MeasurementError("a test has no CLK rise and strobe in the cycle after its input was set")
-    held = at(time, wave["v(xdut.vs)"], strobe_at)
+    # The strobe's edge kicks VS by millivolts within tens of picoseconds of
+    # CLKC's mid-supply crossing, so the held level is read just before it.
+    held = at(time, wave["v(xdut.vs)"], strobe_at - HOLD_READ_LEAD)
 
     figures, notes = {}, []
 

@@ -43,17 +43,20 @@ behaviour to show.
 The table below lists the main measured figures. Each names the run that made it and
 whether it comes from the schematic or the extracted layout. No model exists yet. "CI" is
 the run of `.ci/run` on a clean clone of commit c267c4f on 2026-12-23, and the other runs
-are `signoff sim` runs of the bench named, on the same design. Every whole-circuit figure
-is taken on the array's schematic (see the limitations in the datasheet).
+are `signoff sim` runs of the bench named, on the same design. The trips figures were
+taken again from the waveforms that the CI run saved, by the trips measurement as
+committed after it, which reads each held level 60 ps before the strobe's edge instead of
+at it. Every whole-circuit figure is taken on the array's schematic (see the limitations
+in the datasheet).
 
 | figure | value | run | source |
 |---|---|---|---|
 | missing codes, tt without mismatch | 0 (narrowest code 12.5 mV) | full, tt, CI | schematic |
 | calibration time, tt | 90 cycles (446 ns) | full, tt, CI | schematic |
 | power, normal mode, 200 MS/s, ladder included, logic excluded | 1.09 mW | full, tt, CI | schematic |
-| missing codes with mismatch | 0 at tt and slow_cold; no figure at fast_hot, where the held levels read at the strobe did not rise | trips, every corner, seeds 1 and 2, CI | schematic |
-| calibrated DNL | 0.85 LSB (tt, seed 2), 0.78 and 3.0 LSB (slow_cold); no figure at tt seed 1 and fast_hot | trips, CI | schematic |
-| dumped trip against bisected trip | 0.86 steps (tt, seed 1), 3.0 and 3.5 (fast_hot), 16 and 21 (slow_cold) | trips, CI | schematic |
+| missing codes with mismatch | 0 at every corner and seed | trips, every corner, seeds 1 and 2, CI waveforms measured again | schematic |
+| calibrated DNL | 0.44 and 0.84 LSB (tt), 0.78 and 3.0 LSB (slow_cold), 1.39 and 0.96 LSB (fast_hot) | trips, seeds 1 and 2, CI waveforms measured again | schematic |
+| dumped trip against bisected trip | 1.8 and 2.9 steps (tt), 21 and 17 (slow_cold), 2.4 and 4.0 (fast_hot) | trips, seeds 1 and 2, CI waveforms measured again | schematic |
 | decision time at 5 mV, comparator 0 (bottom tap), worse sign | 0.49 to 1.03 ns | decide, every corner at -40 and 85 C, CI | schematic |
 | decision time at 5 mV, comparator 0, extracted array | 1.53 ns (tt, 85 C), 1.78 ns (tt, -40 C), 1.19 and 1.28 ns (fast_hot, 85 and -40 C); no decision within the strobe at slow_cold | decide in the array's configuration, 2026-12-23 | extracted |
 | comparator array area | 916.8 um by 27.1 um, 24,827 um2 | venrank_array, CI | layout |

@@ -78,9 +78,11 @@ selection. Every other change of TEST is ignored until the next reset release.
 The table below lists the measured figures. Each names the run that made it and whether it
 comes from the schematic or the extracted layout. No model exists yet. "CI" is the run of
 `.ci/run` on a clean clone of commit c267c4f on 2026-12-23, and the other runs are
-`signoff sim` runs of the bench named, on the same design. Every whole-circuit figure is
-taken on the array's schematic (see section 5). Figures that miss the specification are
-listed in signoff/pending.
+`signoff sim` runs of the bench named, on the same design. The trips figures were taken
+again from the waveforms that the CI run saved, by the trips measurement as committed
+after it, which reads each held level 60 ps before the strobe's edge instead of at it.
+Every whole-circuit figure is taken on the array's schematic (see section 5). Figures that
+miss the specification are listed in signoff/pending.
 
 | figure | value | run | source |
 |---|---|---|---|
@@ -88,11 +90,11 @@ listed in signoff/pending.
 | calibration time, tt | 90 cycles (446 ns) | full, tt, CI | schematic |
 | CAL_FLAG after calibration, tt | low | full, tt, CI | schematic |
 | power, normal mode, 200 MS/s, ladder included, logic excluded | 1.09 mW | full, tt, CI | schematic |
-| missing codes with mismatch | 0 at tt and slow_cold; no figure at fast_hot, where the held levels read at the strobe did not rise | trips, every corner, seeds 1 and 2, CI | schematic |
-| narrowest code with mismatch | 6.9 to 12.0 mV (tt), 0 to 2.5 mV (slow_cold) | trips, seeds 1 and 2, CI | schematic |
+| missing codes with mismatch | 0 at every corner and seed | trips, every corner, seeds 1 and 2, CI waveforms measured again | schematic |
+| narrowest code with mismatch | 12.5 and 7.3 mV (tt), 2.5 and 0 mV (slow_cold), 5.0 and 7.9 mV (fast_hot) | trips, seeds 1 and 2, CI waveforms measured again | schematic |
 | calibration time to SDO_EN with mismatch | 90 cycles at every corner and seed | trips, CI | schematic |
-| calibrated DNL | 0.85 LSB (tt, seed 2), 0.78 and 3.0 LSB (slow_cold); no figure at tt seed 1 and fast_hot | trips, CI | schematic |
-| dumped trip against bisected trip | 0.86 steps (tt, seed 1), 3.0 and 3.5 (fast_hot), 16 and 21 (slow_cold) | trips, CI | schematic |
+| calibrated DNL | 0.44 and 0.84 LSB (tt), 0.78 and 3.0 LSB (slow_cold), 1.39 and 0.96 LSB (fast_hot) | trips, seeds 1 and 2, CI waveforms measured again | schematic |
+| dumped trip against bisected trip | 1.8 and 2.9 steps (tt), 21 and 17 (slow_cold), 2.4 and 4.0 (fast_hot) | trips, seeds 1 and 2, CI waveforms measured again | schematic |
 | decision time at 5 mV, comparator 0 (bottom tap), worse sign | 0.49 to 1.03 ns | decide, every corner at -40 and 85 C, CI | schematic |
 | decision time at 5 mV, comparator 63 (top tap), worse sign | 0.30 to 0.55 ns | decide, every corner at -40 and 85 C, CI | schematic |
 | decision time at 5 mV, comparator 0, extracted array | 1.53 ns (tt, 85 C), 1.78 ns (tt, -40 C), 1.19 and 1.28 ns (fast_hot, 85 and -40 C); no decision within the strobe at slow_cold | decide in the array's configuration, 2026-12-23 | extracted |

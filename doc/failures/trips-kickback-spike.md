@@ -41,8 +41,13 @@ probe searches are likely the same effect.
 
 ## Fix
 
-Not fixed yet. The measurement must read the held level before the strobe's edge. The
-spike must shrink to about a millivolt during the decision window at every corner, for
-example by a neutraliser whose charge follows the tail rather than the
-strobe's edge, or by more hold capacitance, which costs sampler bandwidth. Until then
-missing_codes, dnl and trip_dump stand in the pending list with their figures.
+The measurement now reads the held level 60 ps before CLKC's mid-supply crossing. Taken
+again that way from the waveforms of the CI run of 2026-12-23, every run gives all of its
+figures. No code is missing at any corner or seed, but the calibrated DNL is 0.44 and
+0.84 LSB at tt, 0.78 and 3.0 LSB at slow_cold and 1.39 and 0.96 LSB at fast_hot, and the
+dumped trips lie 1.8 to 21 steps from the bisected ones.
+
+The spike itself is not fixed yet. It must shrink to about a millivolt during the
+decision window at every corner, for example by a neutraliser whose charge follows the
+tail rather than the strobe's edge, or by more hold capacitance, which costs sampler
+bandwidth. Until then dnl and trip_dump stand in the pending list with their figures.
