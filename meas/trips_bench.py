@@ -51,6 +51,11 @@ def read_at(wave, name, instants, vdd):
     return at(wave["time"], wave[name], instants) > vdd / 2
 
 
+def held_levels(time, vs, strobe_at):
+    """VS just before each strobe, ahead of the kick of the strobe's edge."""
+    return at(time, vs, np.asarray(strobe_at, float) - HOLD_READ_LEAD)
+
+
 def dout_at(wave, instants, vdd):
     bits = [read_at(wave, f"v(dout{bit})", instants, vdd) for bit in range(4)]
     return sum(bit.astype(int) << index for index, bit in enumerate(bits))
@@ -79,7 +84,7 @@ def report(folder, vdd):
         raise MeasurementError("a test has no CLK rise and strobe in the cycle after its input was set")
     # The strobe's edge kicks VS by millivolts within tens of picoseconds of
     # CLKC's mid-supply crossing, so the held level is read just before it.
-    held = at(time, wave["v(xdut.vs)"], strobe_at - HOLD_READ_LEAD)
+    held = held_levels(time, wave["v(xdut.vs)"], strobe_at)
 
     figures, notes = {}, []
 

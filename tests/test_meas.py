@@ -350,3 +350,21 @@ def test_cost_known_answer():
 def test_cost_refuses_a_partial_log(text):
     with pytest.raises(MeasurementError):
         cost.cost(text)
+
+
+def test_held_level_is_read_before_the_strobe_kick():
+    # VS holds 0.9 V, then the strobe's edge kicks it up by 30 mV from 20 ps
+    # before CLKC's mid-supply crossing at 1 ns
+    time = np.linspace(0, 2e-9, 2001)
+    vs = np.where(time < 0.98e-9, 0.9, 0.93)
+    held = trips_bench.held_levels(time, vs, [1e-9])
+    assert held[0] == pytest.approx(0.9, abs=1e-6)
+
+
+def test_held_levels_follow_their_strobes_in_order():
+    time = np.linspace(0, 4e-9, 4001)
+    vs = np.where(time < 2e-9, 0.8, 1.0)
+    low_first = trips_bench.held_levels(time, vs, [1e-9, 3e-9])
+    high_first = trips_bench.held_levels(time, vs, [3e-9, 1e-9])
+    assert low_first == pytest.approx([0.8, 1.0])
+    assert high_first == pytest.approx([1.0, 0.8])
