@@ -65,7 +65,7 @@ check: test layout
 	@mkdir -p build/check
 	@pids=""; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		cores=1; [ $$name = venrank ] && cores=$$(( $(JOBS) - 1 )); \
+		cores=1; [ $$name = venrank ] && [ $(JOBS) -gt 1 ] && cores=$$(( $(JOBS) - 1 )); \
 		( $(SIGNOFF) run $$config -j $$cores > build/check/$$name.log 2>&1; \
 		  status=$$?; echo "== signoff run $$config"; cat build/check/$$name.log; exit $$status ) & \
 		pids="$$pids $$!"; \

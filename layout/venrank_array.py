@@ -267,8 +267,8 @@ CENTRE = 14   # the column of the symmetry axis of the comparator core
 # pair A's channels, from the n row up. The input pair's gates and the tail go
 # down to the low channel, so that the latch nodes' channel is short. The strobe
 # takes the track next to the p row, so that the risers of the precharge gates
-# cross no latch track. The drains
-# of the input pair and the outputs share heights on either side of the axis.
+# cross no latch track. The drains of the input pair and the outputs share
+# heights on either side of the axis.
 # The latch nodes swap tracks at the axis (lp on the left, lp.r on the right), so
 # each sees the same neighbours; ln crosses over lp on met3. MEMORY_PRECHARGE
 # adds the pfets that precharge dp and dn.
