@@ -36,7 +36,7 @@ xdut vin refhi reflo clk rst_n test dout0 dout1 dout2 dout3 cal_done cal_flag sd
 * because ngspice passes over some pauses with 20 ps.
 .control
 stop when time = 20n
-tran 50p 120n 0 200p
+tran 50p 120n 0 50p
 rusage trantime tranpoints
 resume
 rusage trantime tranpoints

@@ -38,7 +38,8 @@ rvin   vin_s vin 50
 
 xdut vin refhi reflo clk rst_n test dout0 dout1 dout2 dout3 cal_done cal_flag sdo sdo_en vdd 0 venrank
 
-.tran 20p {stop} 0 200p
+* 50 ps steps at most, so that decisions near a trip come out right
+.tran 20p {stop} 0 50p
 .save v(clk) v(vin) v(rst_n) v(cal_done) v(cal_flag) v(dout0) v(dout1) v(dout2) v(dout3)
 + v(vdd) v(refhi) v(reflo) i(vvdd) i(vrefhi) i(vreflo)
 

@@ -57,9 +57,11 @@ shell rm -f tests.txt
 * A let ahead of the first analysis crashes ngspice in its HSPICE compatibility
 * mode (ngbehavior=hsa) with this circuit, so every variable is made at a pause
 * just before the first CLK fall. With a print step of 20 ps ngspice passes over
-* some pauses, so the step is 50 ps and every pause is checked.
+* some pauses, so the step is 50 ps and every pause is checked. Time steps
+* longer than 50 ps through a decision can turn the outcome of a comparator
+* near its trip, so 50 ps is also the longest step.
 stop when time = 4n
-tran 50p 4575n 0 200p
+tran 50p 4575n 0 50p
 
 let cycle        = 5e-9
 let falls        = 915

@@ -60,7 +60,7 @@ a_inputs [
 
 * Node k of each list is bit k of the wrapper's in[] or out[]. The output
 * delay stands for the flops' clock-to-output time, and it must not be shorter
-* than the longest time step (200 ps in every bench). An output that Icarus
+* than the longest time step (50 ps in every bench). An output that Icarus
 * makes further back than the delay makes d_cosim cut the step short, and when
 * ngspice then cuts the step again below the output time, Icarus is asked to
 * step back and stops the run with a time reversal.

@@ -58,6 +58,20 @@ strobe timing causes it was not found. The cost stays over the budget of 5 s a s
 cycle at slow_cold, and the extracted array, whose decision time is not met either, is
 not in the whole circuit yet.
 
+Long time steps then turned the decisions of comparators near their trips (see the design
+failure note on decisions turned by long time steps), so every whole-circuit deck now
+limits the step to 50 ps. The cost bench was run with both limits side by side on
+2026-12-23, in copies of its deck outside `signoff` with eight other simulations on the
+machine. The table below gives the result.
+
+| longest time step | points a cycle | CPU s a cycle |
+|-------------------|----------------|---------------|
+| 200 ps            | 100.6          | 10.6          |
+| 50 ps             | 146.8          | 12.7          |
+
+The 50 ps limit costs a fifth more CPU a strobed cycle. A dump cycle, which took 46
+points under the 200 ps limit, takes at least 100 with it.
+
 ## 2 Trips run
 
 The trips bench was run at tt, slow_cold and fast_hot with seeds 1 and 2 on 2026-12-23
@@ -102,6 +116,9 @@ six extracted decide runs stopped at its 30-minute time-out without a figure, so
 had no value in that run. Run on its own with two cores, the same bench took about
 8 minutes a run. `make check` now gives the array's configuration one core of its own and
 the whole circuit the other seven.
+
+The landing check ran `.ci/run` on commit 88d264f, with that core split, in 6,332 s
+(106 minutes) and passed. Its log was not kept, so the time of each part is not known.
 
 ## 4 Accuracy of the truncation tolerance
 

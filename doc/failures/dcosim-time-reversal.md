@@ -20,3 +20,7 @@ The d_cosim output delay is 200 ps, the longest time step of every whole-circuit
 d_cosim never cuts a step. The delay stands for the flops' clock-to-output time. With that,
 `xtrtol` is set to 7 for every simulation, the default truncation tolerance that XSPICE
 otherwise lowers to 1.
+
+The decks later limited the step to 50 ps for the accuracy of the decisions (see the note
+on decisions turned by long time steps). The output delay stays at 200 ps, which is still
+no shorter than the longest step.
