@@ -234,22 +234,6 @@ class Pair:
         self.pen.centred("met3", x, y, 185, 165)
         self.reach.setdefault(net, []).append(x)
 
-    def swap_latch_nodes(self):
-        """lp steps up a track on met1 at the axis; ln crosses it on met3 from its
-        left piece to its right piece."""
-        pen, y = self.pen, self.track_y
-        x = self.x0 + col(CENTRE)
-        self.via1(x, y["lp"])
-        self.via1(x, y["lp.r"])
-        pen.box("met1", x - 70, y["lp"], x + 70, y["lp.r"])
-        self.reach["lp"].append(x)
-        self.reach["lp.r"].append(x)
-        left, right = self.x0 + col(CENTRE - 3), self.x0 + col(CENTRE + 2)
-        self.via2(left, "ln")
-        self.via2(right, "ln.r")
-        pen.box("met3", left - 185, y["ln"] - 165, right + 185, y["ln"] + 165)
-        pen.box("met3", right - 185, y["ln.r"], right + 185, y["ln"])
-
     def local_tracks(self, nets):
         """met2 over the span of each local net's vias."""
         for net in nets:
@@ -260,69 +244,287 @@ class Pair:
 
 
 # ------------------------------------------------------------------------------
-# the slice
+# pair A: the comparator core
 # ------------------------------------------------------------------------------
 CENTRE = 14   # the column of the symmetry axis of the comparator core
 
-# pair A's channels, from the n row up. The input pair's gates and the tail go
-# down to the low channel, so that the latch nodes' channel is short. The strobe
-# takes the track next to the p row, so that the risers of the precharge gates
-# cross no latch track. The drains of the input pair and the outputs share
-# heights on either side of the axis.
-# The latch nodes swap tracks at the axis (lp on the left, lp.r on the right), so
-# each sees the same neighbours; ln crosses over lp on met3. MEMORY_PRECHARGE
-# adds the pfets that precharge dp and dn.
-LOW_A = ["INP", "INN", "tail"]
-TRACKS_A = [("dp", "dn"), ("lp", "ln.r"), ("ln", "lp.r"), ("OUTP", "OUTN"), "clk"]
-MEMORY_PRECHARGE = True
+# heights in pair A from its VSS rail
+LOW_A = {"INP": 600, "INN": 1060, "tail": 1520, "clk": 1980}
+INPUT_BOTTOM = LOW_A["clk"] + NARROW_GAP   # input pair and tail fingers
+INPUT_TOP = INPUT_BOTTOM + 1260
+LATCH_BOTTOM = INPUT_TOP + 400             # latch and output nfets
+LATCH_TOP = LATCH_BOTTOM + 420
+LP_Y = LATCH_TOP + PAD_A                   # lp across the gap, on li
+LN_Y = LP_Y + 340                          # ln across the gap, on li
+DRAIN_Y = LN_Y + 300                       # dp and dn jog on met1; the outputs leave
+CLK_Y = DRAIN_Y + 400                      # the strobe on met2 over the precharge gates
+P_BOTTOM = CLK_Y + PAD_A
+P_TOP = P_BOTTOM + 420
+VDD_A = P_TOP + N_BOTTOM
+
+# Rows by column from CENTRE - 9, mirrored about CENTRE. A contact is its net, a
+# gate ("g", net). Gates in the same column of the latch row and the p row are
+# one poly line, so each latch node is one li column from its nfet to its pfets.
+INPUT_ROW = {-6: "VSS", -5: ("g", "clk"), -4: "tail", -2: "dp", -1: ("g", "INP"), 0: "tail"}
+LATCH_ROW = {-9: "OUTP", -8: ("g", "lp"), -7: "VSS", -5: "lp", -4: ("g", "ln"), -3: "dp"}
+P_ROW = {-9: "OUTP", -8: ("g", "lp"), -7: "VDD", -6: ("g", "clk"), -5: "lp", -4: ("g", "ln"),
+         -3: "VDD", -2: ("g", "clk"), -1: "dp"}
+MIRROR = {"lp": "ln", "ln": "lp", "dp": "dn", "OUTP": "OUTN", "INP": "INN"}
+INPUT_L = 350
+
+
+def mirrored(row):
+    """A row's columns from its left half, with the right half mirrored about CENTRE."""
+    full = {}
+    for offset, item in row.items():
+        right = ("g", MIRROR.get(item[1], item[1])) if isinstance(item, tuple) else MIRROR.get(item, item)
+        full[CENTRE + offset] = item
+        full[CENTRE - offset] = right
+    return dict(sorted(full.items()))
+
+
+def runs(row):
+    """Split a row into strips of neighbouring columns."""
+    strips, last = [], None
+    for column in row:
+        if last is None or column - last > 1:
+            strips.append([])
+        strips[-1].append(column)
+        last = column
+    return strips
+
+
+def via2(pen, x, y):
+    pen.centred("via2", x, y, 100, 100)
+    pen.centred("met2", x, y, 140, 185)
+    pen.centred("met3", x, y, 185, 165)
+
+
+def via1(pen, x, y):
+    pen.centred("via", x, y, 75, 75)
+    pen.centred("met1", x, y, 130, 160)
+    pen.centred("met2", x, y, 160, 130)
+
+
+def mcon(pen, x, y):
+    pen.centred("mcon", x, y, 85, 85)
+    pen.centred("met1", x, y, 115, 145)
+
+
+class Core:
+    """Input pair and tail over the low channel, then the latch nfets and the
+    output nfets, then the p row. lp and ln each cross the gap between the latch
+    row and the p row once on li; dp and dn jog on met1 above them."""
+
+    def __init__(self, pen, dummy=False):
+        self.pen, self.dummy = pen, dummy
+        self.vdd_y = VDD_A
+        self.contacts = {}          # (row, column): licon heights
+        self.rails()
+        self.input_row()
+        self.latch_rows()
+        if not dummy:
+            self.wire()
+
+    def rails(self):
+        pen, width = self.pen, SLICE_W
+        for y, implant in ((0, "psdm"), (VDD_A, "nsdm")):
+            pen.box("tap", 0, y - 205, width, y + 205)
+            pen.box(implant, 0, y - 330, width, y + 330)
+            pen.box("li", 0, y - 165, width, y + 165)
+            pen.box("met1", 0, y - 240, width, y + 240)
+            for i in range(COLUMNS):
+                pen.centred("licon", col(i), y, 85, 85)
+                pen.centred("mcon", col(i), y, 85, 85)
+        pen.box("nsdm", 0, INPUT_BOTTOM - 125, width, LATCH_TOP + 125)
+        pen.box("psdm", 0, P_BOTTOM - 125, width, P_TOP + 125)
+        pen.box("nwell", -300, P_BOTTOM - 400, width + 300, VDD_A + 600)
+        pen.box("npc", 0, INPUT_BOTTOM - 540, width, INPUT_BOTTOM - 160)
+        pen.box("npc", 0, LATCH_TOP + 160, width, P_BOTTOM - 160)
+
+        # lvt input pair and latch nfets, one region
+        pen.box("lvtn", col(CENTRE - 2) - 325, INPUT_BOTTOM - 180, col(CENTRE + 2) + 325, LATCH_BOTTOM - 180)
+        pen.box("lvtn", col(CENTRE - 5) - 325, LATCH_BOTTOM - 180, col(CENTRE + 5) + 325, LATCH_TOP + 180)
+
+    # devices ---------------------------------------------------------------------
+    def diffusion(self, row, bottom, top, columns, items):
+        pen = self.pen
+        pen.box("diff", col(columns[0]) - 145, bottom, col(columns[-1]) + 145, top)
+        for column in columns:
+            item = items[column]
+            if isinstance(item, tuple):
+                length = INPUT_L if item[1] in ("INP", "INN") else 150
+                pen.box("poly", col(column) - length // 2, bottom - 130, col(column) + length // 2, top + 130)
+                continue
+            n = contact_count(top - bottom)
+            mid = (bottom + top) // 2
+            ys = [round(mid + (k - (n - 1) / 2) * 340) for k in range(n)]
+            for y in ys:
+                pen.centred("licon", col(column), y, 85, 85)
+            pen.box("li", col(column) - 85, min(ys) - 170, col(column) + 85, max(ys) + 170)
+            self.contacts[row, column] = ys
+
+    def pad(self, column, y, stem_from, length=150):
+        """A gate contact at y, its poly stem reaching back to the gate at stem_from."""
+        pen, x = self.pen, col(column)
+        pen.box("poly", x - length // 2, stem_from, x + length // 2, y)
+        head = max(135, length // 2)
+        pen.box("poly", x - head, y - 165, x + head, y + 165)
+        pen.centred("licon", x, y, 85, 85)
+        pen.centred("li", x, y, 170, 85)
+
+    def to_rail(self, row, column, reach=None):
+        """li from a contact to its row's rail, and on to reach."""
+        ys = self.contacts[row, column]
+        x = col(column)
+        if row == "p":
+            low = min(ys) - 170 if reach is None else reach
+            self.pen.box("li", x - 85, low, x + 85, VDD_A)
+        else:
+            high = max(ys) + 170 if reach is None else reach
+            self.pen.box("li", x - 85, 0, x + 85, high)
+
+    def tie(self, y, gate, contact):
+        self.pen.box("li", min(col(gate), col(contact)) - 85, y - 85, max(col(gate), col(contact)) + 85, y + 85)
+
+    def input_row(self):
+        pen, row = self.pen, mirrored(INPUT_ROW)
+        pad_y = INPUT_BOTTOM - PAD_A
+        for columns in runs(row):
+            top = INPUT_BOTTOM + (1260 if row[columns[0]] == "dp" else 420)
+            self.diffusion("input", INPUT_BOTTOM, top, columns, row)
+        for column, item in row.items():
+            if isinstance(item, tuple):
+                length = INPUT_L if item[1] in ("INP", "INN") else 150
+                self.pad(column, pad_y, INPUT_BOTTOM - 130, length)
+                if self.dummy:
+                    self.tie(pad_y, column, column - 1 if column < CENTRE else column + 1)
+                else:
+                    mcon(pen, col(column), pad_y)
+                    self.riser(col(column), pad_y, LOW_A[item[1]])
+            elif item == "VSS" or self.dummy:
+                self.to_rail("input", column)
+            elif item == "tail":
+                y = min(self.contacts["input", column])
+                mcon(pen, col(column), y)
+                self.riser(col(column), y, LOW_A["tail"])
+
+    def latch_rows(self):
+        pen = self.pen
+        n_row, p_row = mirrored(LATCH_ROW), mirrored(P_ROW)
+        for columns in runs(n_row):
+            self.diffusion("n", LATCH_BOTTOM, LATCH_TOP, columns, n_row)
+        for columns in runs(p_row):
+            self.diffusion("p", P_BOTTOM, P_TOP, columns, p_row)
+
+        # gate contacts: lp at LP_Y, ln at LN_Y, the strobe under the p row
+        shared = [column for column, item in n_row.items() if isinstance(item, tuple)]
+        for column in shared:
+            net = n_row[column][1]
+            y = LP_Y if net == "lp" else LN_Y
+            if self.dummy:
+                # the dummy's poly is cut in the gap, so that each half ties to its own rail
+                self.pad(column, y, LATCH_TOP + 130)
+                self.pad(column, CLK_Y, P_BOTTOM - 130)
+                pen.box("poly", col(column) - 75, LATCH_BOTTOM - 130, col(column) + 75, LATCH_TOP + 130)
+                pen.box("poly", col(column) - 75, P_BOTTOM - 130, col(column) + 75, P_TOP + 130)
+            else:
+                self.pad(column, y, LATCH_TOP + 130)
+                pen.box("poly", col(column) - 75, LATCH_TOP, col(column) + 75, P_BOTTOM)
+        for column, item in p_row.items():
+            if isinstance(item, tuple) and column not in shared:
+                self.pad(column, CLK_Y, P_BOTTOM - 130)
+
+        if self.dummy:
+            for column, item in n_row.items():
+                if not isinstance(item, tuple):
+                    self.to_rail("n", column)
+            for column, item in p_row.items():
+                if not isinstance(item, tuple):
+                    self.to_rail("p", column)
+            for column in shared:
+                inner = column + 1 if column < CENTRE else column - 1
+                y = LP_Y if n_row[column][1] == "lp" else LN_Y
+                self.to_rail("n", inner, y + 85)
+                self.tie(y, column, inner)
+            for column in shared:
+                inner = column + 1 if column < CENTRE else column - 1
+                self.to_rail("p", inner, CLK_Y - 85)
+                self.tie(CLK_Y, column, inner)
+                self.tie(CLK_Y, column + 2 if column < CENTRE else column - 2, inner)
+            return
+        for column, item in n_row.items():
+            if item == "VSS":
+                self.to_rail("n", column)
+        for column, item in p_row.items():
+            if item == "VDD":
+                self.to_rail("p", column)
+
+    def riser(self, x, y, track):
+        self.pen.box("met1", x - 70, min(y, track), x + 70, max(y, track))
+        via1(self.pen, x, track)
+
+    # wiring ----------------------------------------------------------------------
+    def wire(self):
+        pen = self.pen
+        c = CENTRE
+        for side in (-1, 1):
+            # latch node: one li column from nfet to pfets, one li line to the far gate and the output gate
+            node = col(c + 5 * side)
+            pen.box("li", node - 85, LATCH_BOTTOM, node + 85, P_TOP)
+            y = LP_Y if side < 0 else LN_Y
+            near, far = col(c + 8 * side), col(c - 4 * side)
+            pen.box("li", min(near, far) - 170, y - 85, max(near, far) + 170, y + 85)
+
+            # drains of the input pair: li to the latch nfet, met1 on to the precharge pfet
+            low, high, p = col(c + 2 * side), col(c + 3 * side), col(c + side)
+            jog = INPUT_TOP + 200
+            pen.box("li", low - 85, INPUT_TOP - 400, low + 85, jog + 85)
+            pen.box("li", min(low, high) - 85, jog - 85, max(low, high) + 85, jog + 85)
+            pen.box("li", high - 85, jog - 85, high + 85, LATCH_BOTTOM + 200)
+            n_y = self.contacts["n", c + 3 * side][0]
+            p_y = self.contacts["p", c + side][0]
+            mcon(pen, high, n_y)
+            mcon(pen, p, p_y)
+            pen.box("met1", high - 70, n_y, high + 70, DRAIN_Y)
+            pen.box("met1", min(high, p) - 70, DRAIN_Y - 70, max(high, p) + 70, DRAIN_Y + 70)
+            pen.box("met1", p - 70, DRAIN_Y, p + 70, p_y)
+
+            # output: one li column, and a via stack up to met3
+            out = col(c + 9 * side)
+            pen.box("li", out - 85, LATCH_BOTTOM, out + 85, P_TOP)
+            mcon(pen, out, DRAIN_Y)
+            via1(pen, out, DRAIN_Y)
+            via2(pen, out, DRAIN_Y)
+
+        # strobe on met2 over the precharge gates
+        gates = [col(c + k) for k in (-6, -2, 2, 6)]
+        for x in gates:
+            mcon(pen, x, CLK_Y)
+            via1(pen, x, CLK_Y)
+        pen.box("met2", gates[0] - 160, CLK_Y - TRACK_HALF, gates[-1] + 160, CLK_Y + TRACK_HALF)
+
+        # low channel: the tap, the tail and the strobe to the tail fingers
+        spans = {"INN": (col(c + 1), RISERS["INN"]), "tail": (col(c - 4), col(c + 4)), "clk": (col(c - 5), col(c + 5))}
+        for net, (x1, x2) in spans.items():
+            y = LOW_A[net]
+            pen.box("met2", x1 - 160, y - TRACK_HALF, x2 + 160, y + TRACK_HALF)
+
+
+# ------------------------------------------------------------------------------
+# pair B and the slice
+# ------------------------------------------------------------------------------
 # channel B: the strobe, clkn and clk each between tracks that stand still at the
 # strobe's edges, since clkn moves against both of the others
 TRACKS_B = ["EN", "STB", "OUTN", "clkn", "OUTP", "memb", "Q", "clk", ("INP", "INN")]
-GLOBAL = {"A": {"INP"}, "B": set()}
 STROBE_HALF = 200     # half the width of a strobe segment line on met4
 
 # met3 risers: T to the low channel and the neutralisers' gate, INP from the trunk
-# to the neutraliser, EN and Q to the top edge, the strobe and outputs between the channels
-RISERS = {"INN": col(24), "INP": col(20), "OUTP": col(2), "OUTN": col(26), "clk": col(7),
+# to the neutraliser, EN and Q to the top edge, the strobe and outputs between the pairs
+RISERS = {"INN": col(25), "INP": col(20), "OUTP": col(5), "OUTN": col(23), "clk": col(CENTRE),
           "EN": col(4), "Q": col(12)}
-BETWEEN = ("OUTP", "OUTN", "clk", "INP")
-
-
-def pair_a(pen, dummy=False):
-    """Comparator core: lvt input pair, latch, tail, output inverters; latch and precharge pfets."""
-    pair = Pair(pen, 1260, 420, TRACKS_A, low=LOW_A, gap=NARROW_GAP, dummy=dummy)
-    pair.rails()
-    lvt, n, down = 350, 150, "down"
-    c = CENTRE
-
-    # output inverters with the tail's two fingers, at both ends
-    pair.strip("n", 420, c - 12, [("c", "OUTP"), ("g", "lp", n, 0), ("c", "VSS"), ("g", "clk", n, 0), ("c", "tail", down)])
-    pair.strip("n", 420, c + 8, [("c", "tail", down), ("g", "clk", n, 0), ("c", "VSS"), ("g", "ln.r", n, 0), ("c", "OUTN")])
-
-    # latch nfets and the input pair
-    pair.strip("n", 420, c - 6, [("c", "dp"), ("g", "ln", n, 0), ("c", "lp")])
-    pair.strip("n", 1260, c - 2, [("c", "dp"), ("g", "INP", lvt, 0, down), ("c", "tail", down),
-                                  ("g", "INN", lvt, 0, down), ("c", "dn")])
-    pair.strip("n", 420, c + 4, [("c", "ln.r"), ("g", "lp.r", n, 0), ("c", "dn")])
-    pair.lvt(c - 6, c + 6, 1260)
-
-    # latch pfets and precharge (M5 M7 | M8 M6)
-    pair.strip("p", 420, c - 4, [("c", "VDD"), ("g", "ln", n, 0), ("c", "lp"), ("g", "clk", n, 0),
-                                 ("c", "VDD"), ("g", "clk", n, 0), ("c", "ln.r"), ("g", "lp.r", n, 0), ("c", "VDD")])
-
-    # output inverter pfets, sharing VDD with the dp and dn precharge
-    left, right = [("c", "OUTP"), ("g", "lp", n, 0), ("c", "VDD")], [("c", "VDD"), ("g", "ln.r", n, 0), ("c", "OUTN")]
-    if MEMORY_PRECHARGE:
-        left, right = left + [("g", "clk", n, 0), ("c", "dp")], [("c", "dn"), ("g", "clk", n, 0)] + right
-    pair.strip("p", 420, c - 12, left)
-    pair.strip("p", 420, c + 12 - len(right) + 1, right)
-
-    if not dummy:
-        # outputs run to the axis, so that both latch nodes see both outputs alike
-        pair.reach["OUTP"].append(col(c - 1))
-        pair.reach["OUTN"].append(col(c + 1))
-        pair.swap_latch_nodes()
-    return pair
+# where each riser lands in pair A
+LANDING = {"OUTP": DRAIN_Y, "OUTN": DRAIN_Y, "clk": LOW_A["clk"], "INP": LOW_A["INP"], "INN": LOW_A["INN"]}
 
 
 def pair_b(pen, vdd_y, dummy=False):
@@ -352,33 +554,28 @@ def pair_b(pen, vdd_y, dummy=False):
 
 def draw_slice(layout, name, dummy):
     cell = layout.create_cell(name)
-    a = pair_a(Pen(cell), dummy)
+    a = Core(Pen(cell), dummy)
     b = pair_b(Pen(cell, flip=True), a.vdd_y, dummy)
     height = b.pen.dy           # top VSS rail centre
     if not dummy:
-        b_top = height
+        pen = Pen(cell)
         for net, x in RISERS.items():
-            if net in BETWEEN:
-                a.via2(x, net)
-                b.via2(x, net)
-                Pen(cell).box("met3", x - 150, a.track_y[net], x + 150, b.pen.y(b.track_y[net]))
-            elif net == "INN":
-                a.via2(x, net)
-                b.via2(x, net)
-                Pen(cell).box("met3", x - 150, a.track_y[net], x + 150, b_top + 400)
-            else:
-                b.via2(x, net)
-                Pen(cell).box("met3", x - 150, b.pen.y(b.track_y[net]), x + 150, b_top + 400)
+            b.via2(x, net)
+            top = height + 400 if net in ("INN", "EN", "Q") else b.pen.y(b.track_y[net])
+            bottom = LANDING.get(net, b.pen.y(b.track_y[net]))
+            if net in LANDING and net not in ("OUTP", "OUTN"):
+                via2(pen, x, bottom)
+            pen.box("met3", x - 150, bottom, x + 150, top)
+        via2(pen, RISERS["clk"], CLK_Y)
 
         # the strobe drops from its segment line on met4 beside its two gates
         x, y = col(2), b.pen.y(b.track_y["STB"])
         b.via2(x, "STB")
-        Pen(cell).centred("met3", x, y, 250, 250)
-        Pen(cell).centred("via3", x, y, 100, 100)
-        Pen(cell).centred("met4", x, y, 200, STROBE_HALF)
+        pen.centred("met3", x, y, 250, 250)
+        pen.centred("via3", x, y, 100, 100)
+        pen.centred("met4", x, y, 200, STROBE_HALF)
 
-        a.local_tracks([net for net in a.track_y if net not in GLOBAL["A"]])
-        b.local_tracks([net for net in b.track_y if net not in GLOBAL["B"]])
+        b.local_tracks(list(b.track_y))
     return cell, a, b, height
 
 
@@ -463,7 +660,7 @@ def main():
     b_pen = Pen(top, flip=True, dy=height)
 
     # the input trunk, the whole length of channel A, labelled at the left edge
-    y_inp = a.track_y["INP"]
+    y_inp = LOW_A["INP"]
     pen.box("met2", 0, y_inp - TRACK_HALF, x_end, y_inp + TRACK_HALF)
     label(top, "met2", "INP", 100, y_inp)
 
