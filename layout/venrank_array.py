@@ -50,7 +50,7 @@ N_BOTTOM = 600        # n diffusion edge from the VSS rail centre (and p from VD
 PAD_A, PAD_B = 350, 950   # gate contact centres beyond the row's diffusion edge
 WIDE_GAP = 1540       # from a row's diffusion edge to its channel's first track
 NARROW_GAP = 800      # the same with every gate contact at PAD_A
-LOW_FIRST = 600       # the first track of a low channel, over the VSS rail
+LOW_FIRST = 600       # the first track of the low channel, over the VSS rail
 TRACK_HALF = 70       # half the width of a met2 track
 
 
@@ -87,23 +87,38 @@ def contact_count(width):
     return max(1, (width - 120 + 170) // 340)
 
 
+def via2(pen, x, y):
+    pen.centred("via2", x, y, 100, 100)
+    pen.centred("met2", x, y, 140, 185)
+    pen.centred("met3", x, y, 185, 165)
+
+
+def via1(pen, x, y):
+    pen.centred("via", x, y, 75, 75)
+    pen.centred("met1", x, y, 130, 160)
+    pen.centred("met2", x, y, 160, 130)
+
+
+def mcon(pen, x, y):
+    pen.centred("mcon", x, y, 85, 85)
+    pen.centred("met1", x, y, 115, 145)
+
+
 class Pair:
     """One row pair: an n row on the VSS rail, a channel of met2 tracks, a p row
-    under the VDD rail. tracks lists the channel's nets from the n side up, and
-    low the nets of a second channel between the VSS rail and the n row, which
-    terminals marked "down" reach. gap is from a row's diffusion to its channel's
-    first track: gate contacts in two staggered levels need the wider one."""
+    under the VDD rail. tracks lists the channel's nets from the n side up. Gate
+    contacts sit in two staggered levels between a row and its channel."""
 
-    def __init__(self, pen, n_width, p_width, tracks, low=(), gap=WIDE_GAP, x0=0, width=SLICE_W, dummy=False):
-        self.pen, self.x0, self.width, self.dummy, self.gap = pen, x0, width, dummy, gap
-        self.track_y = {net: LOW_FIRST + k * PITCH for k, net in enumerate(low)}
-        self.n_outer = LOW_FIRST + (len(low) - 1) * PITCH + NARROW_GAP if low else N_BOTTOM
+    def __init__(self, pen, n_width, p_width, tracks, x0=0, width=SLICE_W, dummy=False):
+        self.pen, self.x0, self.width, self.dummy = pen, x0, width, dummy
+        self.track_y = {}
+        self.n_outer = N_BOTTOM
         self.n_edge = self.n_outer + n_width                  # n diffusion edge facing the channel
         for k, nets in enumerate(tracks):
             for net in (nets if isinstance(nets, tuple) else (nets,)):
-                self.track_y[net] = self.n_edge + gap + k * PITCH
-        last = self.n_edge + gap + (len(tracks) - 1) * PITCH
-        self.p_edge = last + gap                              # p diffusion edge facing the channel
+                self.track_y[net] = self.n_edge + WIDE_GAP + k * PITCH
+        last = self.n_edge + WIDE_GAP + (len(tracks) - 1) * PITCH
+        self.p_edge = last + WIDE_GAP                         # p diffusion edge facing the channel
         self.p_top = self.p_edge + p_width
         self.vdd_y = self.p_top + N_BOTTOM
         self.reach = {}                                       # net: [x of every via to its track]
@@ -124,19 +139,15 @@ class Pair:
         pen.box("nsdm", x1, self.n_outer - 125, x2, self.n_edge + 125)
         pen.box("psdm", x1, self.p_edge - 125, x2, self.p_top + 125)
         pen.box("nwell", x1 - 300, self.p_edge - 400, x2 + 300, self.vdd_y + 600)
-        reach = 1140 if self.gap == WIDE_GAP else 540
         for edge, side in ((self.n_edge, 1), (self.p_edge, -1)):
-            pen.box("npc", x1, edge + side * 160, x2, edge + side * reach)
-        if self.n_outer != N_BOTTOM:
-            pen.box("npc", x1, self.n_outer - 160, x2, self.n_outer - 540)
+            pen.box("npc", x1, edge + side * 160, x2, edge + side * 1140)
 
     # transistors -----------------------------------------------------------------
     def strip(self, row, width, first, items):
         """A diffusion strip from column first. items: ("c", net) is a contact,
         ("g", net, L, level) a gate; gates with no contact between share diffusion.
         A gate of L over 0.35 um takes three columns. level 0 or 1 staggers the
-        contacts of neighbouring gates; "down" takes a gate or contact of the n row
-        to the low channel."""
+        contacts of neighbouring gates."""
         pen, rail = self.pen, "VSS" if row == "n" else "VDD"
         side = 1 if row == "n" else -1
         if row == "n":
@@ -156,21 +167,20 @@ class Pair:
                     self.contact(row, (x + x_next) // 2, width, outer, inner, side, rail, to_pads=False)
         for k, (x, item) in enumerate(placed):
             net = rail if self.dummy else item[1]
-            down = item[-1] == "down"
             if item[0] == "c":
-                self.contact(row, x, width, outer, inner, side, net, down=down)
+                self.contact(row, x, width, outer, inner, side, net)
             else:
                 tie = None
                 if self.dummy:   # li at the gate contact's height to the nearest contact, which is on the rail
                     tie = min((abs(xc - x), xc) for xc, other in placed if other[0] == "c")[1]
-                pad = outer - PAD_A if down else edge + side * (PAD_A if item[3] == 0 else PAD_B)
-                self.gate(row, x, item[2], outer, inner, pad, side, net, tie, down)
+                pad = edge + side * (PAD_A if item[3] == 0 else PAD_B)
+                self.gate(row, x, item[2], outer, inner, pad, side, net, tie)
 
     def lvt(self, first, last, width):
         """lvtn over the n strips from column first to last, the widest of them width."""
         self.pen.box("lvtn", self.x0 + col(first) - 325, self.n_outer - 180, self.x0 + col(last) + 325, self.n_outer + width + 180)
 
-    def contact(self, row, x, width, outer, inner, side, net, to_pads=True, down=False):
+    def contact(self, row, x, width, outer, inner, side, net, to_pads=True):
         pen, n = self.pen, contact_count(width)
         mid = (outer + inner) // 2
         ys = [round(mid + (k - (n - 1) / 2) * 340) for k in range(n)]
@@ -187,15 +197,14 @@ class Pair:
             pen.box("li", x - 85, low, x + 85, high)
             return
         pen.box("li", x - 85, min(ys) - 170, x + 85, max(ys) + 170)
-        y_m = (min(ys) if down else max(ys)) if row == "n" else min(ys)
-        pen.centred("mcon", x, y_m, 85, 85)
-        pen.centred("met1", x, y_m, 115, 145)
-        self.riser1(row, x, y_m, net, down)
+        y_m = max(ys) if row == "n" else min(ys)
+        mcon(pen, x, y_m)
+        self.riser1(row, x, y_m, net)
 
-    def gate(self, row, x, length, outer, inner, pad, side, net, tie, down=False):
+    def gate(self, row, x, length, outer, inner, pad, side, net, tie):
         pen = self.pen
         half = length // 2
-        pen.box("poly", x - half, (inner + side * 130) if down else (outer - side * 130), x + half, pad)
+        pen.box("poly", x - half, outer - side * 130, x + half, pad)
         head = max(135, half)
         pen.box("poly", x - head, pad - 165, x + head, pad + 165)
         pen.centred("licon", x, pad, 85, 85)
@@ -203,16 +212,14 @@ class Pair:
         if tie is not None:
             pen.box("li", min(x, tie) - 85, pad - 85, max(x, tie) + 85, pad + 85)
             return
-        pen.centred("mcon", x, pad, 85, 85)
-        pen.centred("met1", x, pad, 115, 145)
-        self.riser1(row, x, pad, net, down)
+        mcon(pen, x, pad)
+        self.riser1(row, x, pad, net)
 
-    def riser1(self, row, x, y, net, down=False):
+    def riser1(self, row, x, y, net):
         """met1 from a contact to its net's track, and the via onto the track."""
         slot = round((x - self.x0 - PITCH // 2) / PITCH)
-        other = None if down else self.columns["p" if row == "n" else "n"].get(slot)
-        if not down:
-            self.columns[row][slot] = net
+        other = self.columns["p" if row == "n" else "n"].get(slot)
+        self.columns[row][slot] = net
         track = self.track_y[net]
         if other is not None and other != net:
             mine, theirs = track, self.track_y[other]
@@ -223,15 +230,10 @@ class Pair:
         self.reach.setdefault(net, []).append(x)
 
     def via1(self, x, y):
-        self.pen.centred("via", x, y, 75, 75)
-        self.pen.centred("met1", x, y, 130, 160)
-        self.pen.centred("met2", x, y, 160, 130)
+        via1(self.pen, x, y)
 
     def via2(self, x, net):
-        y = self.track_y[net]
-        self.pen.centred("via2", x, y, 100, 100)
-        self.pen.centred("met2", x, y, 140, 185)
-        self.pen.centred("met3", x, y, 185, 165)
+        via2(self.pen, x, self.track_y[net])
         self.reach.setdefault(net, []).append(x)
 
     def local_tracks(self, nets):
@@ -249,15 +251,15 @@ class Pair:
 CENTRE = 14   # the column of the symmetry axis of the comparator core
 
 # heights in pair A from its VSS rail
-LOW_A = {"INP": 600, "INN": 1060, "tail": 1520, "clk": 1980}
+LOW_A = {net: LOW_FIRST + k * PITCH for k, net in enumerate(("INP", "INN", "tail", "clk"))}
 INPUT_BOTTOM = LOW_A["clk"] + NARROW_GAP   # input pair and tail fingers
 INPUT_TOP = INPUT_BOTTOM + 1260
 LATCH_BOTTOM = INPUT_TOP + 400             # latch and output nfets
 LATCH_TOP = LATCH_BOTTOM + 420
 LP_Y = LATCH_TOP + PAD_A                   # lp across the gap, on li
-LN_Y = LP_Y + 340                          # ln across the gap, on li
-DRAIN_Y = LN_Y + 300                       # dp and dn jog on met1; the outputs leave
-CLK_Y = DRAIN_Y + 400                      # the strobe on met2 over the precharge gates
+DRAIN_Y = LP_Y + 340                       # dp and dn jog on met1; the outputs leave
+LN_Y = DRAIN_Y + 340                       # ln across the gap, on li
+CLK_Y = LN_Y + 360                         # the strobe on met2 over the precharge gates
 P_BOTTOM = CLK_Y + PAD_A
 P_TOP = P_BOTTOM + 420
 VDD_A = P_TOP + N_BOTTOM
@@ -292,23 +294,6 @@ def runs(row):
         strips[-1].append(column)
         last = column
     return strips
-
-
-def via2(pen, x, y):
-    pen.centred("via2", x, y, 100, 100)
-    pen.centred("met2", x, y, 140, 185)
-    pen.centred("met3", x, y, 185, 165)
-
-
-def via1(pen, x, y):
-    pen.centred("via", x, y, 75, 75)
-    pen.centred("met1", x, y, 130, 160)
-    pen.centred("met2", x, y, 160, 130)
-
-
-def mcon(pen, x, y):
-    pen.centred("mcon", x, y, 85, 85)
-    pen.centred("met1", x, y, 115, 145)
 
 
 class Core:
@@ -424,7 +409,7 @@ class Core:
             y = LP_Y if net == "lp" else LN_Y
             if self.dummy:
                 # the dummy's poly is cut in the gap, so that each half ties to its own rail
-                self.pad(column, y, LATCH_TOP + 130)
+                self.pad(column, LP_Y, LATCH_TOP + 130)
                 self.pad(column, CLK_Y, P_BOTTOM - 130)
                 pen.box("poly", col(column) - 75, LATCH_BOTTOM - 130, col(column) + 75, LATCH_TOP + 130)
                 pen.box("poly", col(column) - 75, P_BOTTOM - 130, col(column) + 75, P_TOP + 130)
@@ -444,9 +429,8 @@ class Core:
                     self.to_rail("p", column)
             for column in shared:
                 inner = column + 1 if column < CENTRE else column - 1
-                y = LP_Y if n_row[column][1] == "lp" else LN_Y
-                self.to_rail("n", inner, y + 85)
-                self.tie(y, column, inner)
+                self.to_rail("n", inner, LP_Y + 85)
+                self.tie(LP_Y, column, inner)
             for column in shared:
                 inner = column + 1 if column < CENTRE else column - 1
                 self.to_rail("p", inner, CLK_Y - 85)
