@@ -585,17 +585,16 @@ def strobe_row(top, width, x_array):
         """the first column of a strip of this many columns centred on fraction of the array"""
         return round((fraction * span - PITCH // 2) / PITCH) - columns // 2
 
-    # the input inverter: three n fingers and six p fingers of 1.26 um
-    first = at(0.5, 13)
-    pair.strip("n", 1260, first + 2, [("c", "VSS"), ("g", "CLKC", n, 0), ("c", "sa1"), ("g", "CLKC", n, 0),
-                                      ("c", "VSS"), ("g", "CLKC", n, 0), ("c", "sa1")])
-    pair.strip("p", 1260, first, [("c", "VDD")] + [("g", "CLKC", n, 0), ("c", "sa1"), ("g", "CLKC", n, 0), ("c", "VDD")] * 3)
+    # the input inverter: four n fingers and eight p fingers of 1.26 um
+    first = at(0.5, 17)
+    pair.strip("n", 1260, first + 4, [("c", "VSS")] + [("g", "CLKC", n, 0), ("c", "sa1"), ("g", "CLKC", n, 0), ("c", "VSS")] * 2)
+    pair.strip("p", 1260, first, [("c", "VDD")] + [("g", "CLKC", n, 0), ("c", "sa1"), ("g", "CLKC", n, 0), ("c", "VDD")] * 4)
     centre_x = []
     for segment in range(SEGMENTS):
         fraction = (2 * segment + 1) / (2 * SEGMENTS)
-        first = at(fraction, 9)
-        pair.strip("n", 1260, first + 2, [("c", "stb"), ("g", "sa2", n, 0), ("c", "VSS"), ("g", "sa2", n, 0), ("c", "stb")])
-        pair.strip("p", 1260, first, [("c", "VDD")] + [("g", "sa2", n, 0), ("c", "stb"), ("g", "sa2", n, 0), ("c", "VDD")] * 2)
+        first = at(fraction, 17)
+        pair.strip("n", 1260, first + 4, [("c", "stb")] + [("g", "sa2", n, 0), ("c", "VSS"), ("g", "sa2", n, 0), ("c", "stb")] * 2)
+        pair.strip("p", 1260, first, [("c", "VDD")] + [("g", "sa2", n, 0), ("c", "stb"), ("g", "sa2", n, 0), ("c", "VDD")] * 4)
         centre_x.append(x_array + round(fraction * span))
         for net in ("stb", "sa2"):
             pair.reach[f"{net}{segment}"] = pair.reach.pop(net)

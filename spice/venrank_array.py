@@ -68,17 +68,19 @@ def netlist(split):
 
     lines.append("* strobe input and spine")
     lines.append("* Two stages from CLKC to the cells keep the strobe delay short. The clock")
-    lines.append("* buffer drives the large input inverter.")
-    lines += inverter("MSA", "sa", "CLKC", 3.78, 7.56)
+    lines.append("* buffer drives the large input inverter, sized up with the segment drivers")
+    lines.append("* to keep its fanout near three.")
+    lines += inverter("MSA", "sa", "CLKC", 5.04, 10.08)
     if split:
         lines.append(f"CWSA   sa     VSS {SPINE_WIRE_FF:.1f}f")
     lines.append("")
 
     lines.append("* segment drivers")
     lines.append("* Four identical drivers each take 16 cells, so the skew between segments")
-    lines.append("* comes only from the spine and stays well under 20 ps.")
+    lines.append("* comes only from the spine and stays well under 20 ps. Each is twice the")
+    lines.append("* first size, because the drawn segment line carries 56 fF of wiring.")
     for segment in range(SEGMENTS):
-        lines += inverter(f"MSD{segment}", f"stb{segment}", "sa", 2.52, 5.04)
+        lines += inverter(f"MSD{segment}", f"stb{segment}", "sa", 5.04, 10.08)
         if split:
             lines.append(f"CWSTB{segment} stb{segment}   VSS {SEGMENT_WIRE_FF:.1f}f")
     lines.append("")
