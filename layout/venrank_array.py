@@ -147,7 +147,8 @@ class Pair:
         """A diffusion strip from column first. items: ("c", net) is a contact,
         ("g", net, L, level) a gate; gates with no contact between share diffusion.
         A gate of L over 0.35 um takes three columns. level 0 or 1 staggers the
-        contacts of neighbouring gates."""
+        contacts of neighbouring gates. A "joined" contact is drawn by the strip
+        that shares it, so that strips of two widths meet there."""
         pen, rail = self.pen, "VSS" if row == "n" else "VDD"
         side = 1 if row == "n" else -1
         if row == "n":
@@ -168,7 +169,8 @@ class Pair:
         for k, (x, item) in enumerate(placed):
             net = rail if self.dummy else item[1]
             if item[0] == "c":
-                self.contact(row, x, width, outer, inner, side, net)
+                if item[-1] != "joined":
+                    self.contact(row, x, width, outer, inner, side, net)
             else:
                 tie = None
                 if self.dummy:   # li at the gate contact's height to the nearest contact, which is on the rail
@@ -505,7 +507,7 @@ STROBE_HALF = 200     # half the width of a strobe segment line on met4
 
 # met3 risers: T to the low channel and the neutralisers' gate, INP from the trunk
 # to the neutraliser, EN and Q to the top edge, the strobe and outputs between the pairs
-RISERS = {"INN": col(25), "INP": col(20), "OUTP": col(5), "OUTN": col(23), "clk": col(CENTRE),
+RISERS = {"INN": col(26), "INP": col(21), "OUTP": col(5), "OUTN": col(23), "clk": col(CENTRE),
           "EN": col(4), "Q": col(12)}
 # where each riser lands in pair A
 LANDING = {"OUTP": DRAIN_Y, "OUTN": DRAIN_Y, "clk": LOW_A["clk"], "INP": LOW_A["INP"], "INN": LOW_A["INN"]}
@@ -518,21 +520,21 @@ def pair_b(pen, vdd_y, dummy=False):
     pair.rails()
     n = 150
 
-    # strobe NAND (EN over CLKC) and inverter
-    pair.strip("n", 640, 1, [("c", "clkn"), ("g", "EN", n, 0), ("g", "STB", n, 1), ("c", "VSS"),
+    # strobe NAND (EN over CLKC) and inverter, the inverter's pfet sharing VDD with the NAND
+    pair.strip("n", 640, 3, [("c", "clkn"), ("g", "EN", n, 0), ("g", "STB", n, 1), ("c", "VSS"),
                              ("g", "clkn", n, 0), ("c", "clk")])
-    pair.strip("p", 420, 1, [("c", "VDD"), ("g", "STB", n, 0), ("c", "clkn"), ("g", "EN", n, 0), ("c", "VDD")])
-    pair.strip("p", 1260, 27, [("c", "VDD"), ("g", "clkn", n, 0), ("c", "clk")])
+    pair.strip("p", 1260, 1, [("c", "clk"), ("g", "clkn", n, 0), ("c", "VDD", "joined")])
+    pair.strip("p", 420, 3, [("c", "VDD"), ("g", "STB", n, 0), ("c", "clkn"), ("g", "EN", n, 0), ("c", "VDD")])
 
     # NOR latch: S = OUTP, R = OUTN, Q the latch node
-    pair.strip("n", 420, 8, [("c", "VSS"), ("g", "OUTN", n, 0), ("c", "Q"), ("g", "memb", n, 0), ("c", "VSS"),
-                             ("g", "Q", n, 0), ("c", "memb"), ("g", "OUTP", n, 0), ("c", "VSS")])
-    pair.strip("p", 840, 8, [("c", "VDD"), ("g", "OUTP", n, 0), ("g", "Q", n, 1), ("c", "memb")])
-    pair.strip("p", 1260, 14, [("c", "Q"), ("g", "memb", n, 0), ("g", "OUTN", n, 1), ("c", "VDD")])
+    pair.strip("n", 420, 10, [("c", "VSS"), ("g", "OUTN", n, 0), ("c", "Q"), ("g", "memb", n, 0), ("c", "VSS"),
+                              ("g", "Q", n, 0), ("c", "memb"), ("g", "OUTP", n, 0), ("c", "VSS")])
+    pair.strip("p", 840, 10, [("c", "VDD"), ("g", "OUTP", n, 0), ("g", "Q", n, 1), ("c", "memb")])
+    pair.strip("p", 1260, 16, [("c", "Q"), ("g", "memb", n, 0), ("g", "OUTN", n, 1), ("c", "VDD")])
 
     # kickback neutralisers, sharing the strobe between them
-    pair.strip("n", 420, 18, [("c", "clk"), ("g", "INP", 1200, 0), ("c", "clk"), ("g", "INN", 1200, 0), ("c", "clk")])
-    pair.lvt(18, 26, 420)
+    pair.strip("n", 420, 20, [("c", "clk"), ("g", "INP", 1200, 0), ("c", "clk"), ("g", "INN", 1200, 0), ("c", "clk")])
+    pair.lvt(20, 28, 420)
     return pair
 
 
@@ -553,7 +555,7 @@ def draw_slice(layout, name, dummy):
         via2(pen, RISERS["clk"], CLK_Y)
 
         # the strobe drops from its segment line on met4 beside its two gates
-        x, y = col(2), b.pen.y(b.track_y["STB"])
+        x, y = col(6), b.pen.y(b.track_y["STB"])
         b.via2(x, "STB")
         pen.centred("met3", x, y, 250, 250)
         pen.centred("via3", x, y, 100, 100)
