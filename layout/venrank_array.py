@@ -9,20 +9,23 @@ venrank_cmp and its venrank_srl) is drawn once and placed 64 times in a row,
 with a dummy slice at each end whose devices have every terminal on the rail.
 
     VSS rail          T, EN and Q pins on met3 at the top edge
-    pair B, flipped   n row: strobe NAND and inverter, latch nfets, kickback neutralisers
+    pair B, flipped   n row: strobe NAND and inverter, NOR latch, kickback neutralisers
                       channel B
-                      p row: strobe pfets, latch pfets
+                      p row: strobe inverter and NAND pfets, NOR latch pfets
     VDD rail          shared n-well
-    pair A            p row: latch, precharge and output pfets
-                      channel A: strobe, dp and dn, latch nodes, outputs
-                      n row: lvt input pair, latch nfets, tail, output nfets
-                      low channel: INP trunk, tap line, tail
+    comparator core   p row: output, latch and precharge pfets
+                      gap: lp and ln on li1, dp and dn on met1, the strobe on met2
+                      latch row: latch and output nfets
+                      input row: lvt input pair and the tail's two fingers
+                      low channel: INP trunk, tap line, tail, strobe
     VSS rail
     strobe row        input inverter at the centre, segment drivers at the eighths
 
-Every gate is a vertical poly line on a column grid. Each contact rises on met1
-in its own column to its net's met2 track, so no two nets cross on one layer.
-Sources reach their rail on li1, and nets between the channels ride met3.
+Every gate is a vertical poly line on a column grid. In pair B and the strobe row
+each contact rises on met1 in its own column to its net's met2 track, so no two
+nets cross on one layer. In the core each latch gate is one poly line through the
+latch row and the p row. Sources reach their rail on li1, and nets between the
+pairs ride met3.
 """
 
 import pathlib
@@ -258,9 +261,9 @@ INPUT_BOTTOM = LOW_A["clk"] + NARROW_GAP   # input pair and tail fingers
 INPUT_TOP = INPUT_BOTTOM + 1260
 LATCH_BOTTOM = INPUT_TOP + 400             # latch and output nfets
 LATCH_TOP = LATCH_BOTTOM + 420
-LP_Y = LATCH_TOP + PAD_A                   # lp across the gap, on li
+LP_Y = LATCH_TOP + PAD_A                   # lp across the gap, on li1
 DRAIN_Y = LP_Y + 340                       # dp and dn jog on met1; the outputs leave
-LN_Y = DRAIN_Y + 340                       # ln across the gap, on li
+LN_Y = DRAIN_Y + 340                       # ln across the gap, on li1
 CLK_Y = LN_Y + 360                         # the strobe on met2 over the precharge gates
 P_BOTTOM = CLK_Y + PAD_A
 P_TOP = P_BOTTOM + 420
@@ -301,7 +304,7 @@ def runs(row):
 class Core:
     """Input pair and tail over the low channel, then the latch nfets and the
     output nfets, then the p row. lp and ln each cross the gap between the latch
-    row and the p row once on li; dp and dn jog on met1 above them."""
+    row and the p row once on li1, and dp and dn jog on met1 between them."""
 
     def __init__(self, pen, dummy=False):
         self.pen, self.dummy = pen, dummy
@@ -404,19 +407,15 @@ class Core:
         for columns in runs(p_row):
             self.diffusion("p", P_BOTTOM, P_TOP, columns, p_row)
 
-        # gate contacts: lp at LP_Y, ln at LN_Y, the strobe under the p row
+        # gate contacts
         shared = [column for column, item in n_row.items() if isinstance(item, tuple)]
         for column in shared:
-            net = n_row[column][1]
-            y = LP_Y if net == "lp" else LN_Y
             if self.dummy:
                 # the dummy's poly is cut in the gap, so that each half ties to its own rail
                 self.pad(column, LP_Y, LATCH_TOP + 130)
                 self.pad(column, CLK_Y, P_BOTTOM - 130)
-                pen.box("poly", col(column) - 75, LATCH_BOTTOM - 130, col(column) + 75, LATCH_TOP + 130)
-                pen.box("poly", col(column) - 75, P_BOTTOM - 130, col(column) + 75, P_TOP + 130)
             else:
-                self.pad(column, y, LATCH_TOP + 130)
+                self.pad(column, LP_Y if n_row[column][1] == "lp" else LN_Y, LATCH_TOP + 130)
                 pen.box("poly", col(column) - 75, LATCH_TOP, col(column) + 75, P_BOTTOM)
         for column, item in p_row.items():
             if isinstance(item, tuple) and column not in shared:
@@ -455,14 +454,14 @@ class Core:
         pen = self.pen
         c = CENTRE
         for side in (-1, 1):
-            # latch node: one li column from nfet to pfets, one li line to the far gate and the output gate
+            # latch node, its li1 column and its line across the gap
             node = col(c + 5 * side)
             pen.box("li", node - 85, LATCH_BOTTOM, node + 85, P_TOP)
             y = LP_Y if side < 0 else LN_Y
             near, far = col(c + 8 * side), col(c - 4 * side)
             pen.box("li", min(near, far) - 170, y - 85, max(near, far) + 170, y + 85)
 
-            # drains of the input pair: li to the latch nfet, met1 on to the precharge pfet
+            # input pair drain to the latch nfet on li1, on to the precharge pfet on met1
             low, high, p = col(c + 2 * side), col(c + 3 * side), col(c + side)
             jog = INPUT_TOP + 200
             pen.box("li", low - 85, INPUT_TOP - 400, low + 85, jog + 85)
@@ -476,7 +475,7 @@ class Core:
             pen.box("met1", min(high, p) - 70, DRAIN_Y - 70, max(high, p) + 70, DRAIN_Y + 70)
             pen.box("met1", p - 70, DRAIN_Y, p + 70, p_y)
 
-            # output: one li column, and a via stack up to met3
+            # output column and its via stack
             out = col(c + 9 * side)
             pen.box("li", out - 85, LATCH_BOTTOM, out + 85, P_TOP)
             mcon(pen, out, DRAIN_Y)
@@ -490,7 +489,7 @@ class Core:
             via1(pen, x, CLK_Y)
         pen.box("met2", gates[0] - 160, CLK_Y - TRACK_HALF, gates[-1] + 160, CLK_Y + TRACK_HALF)
 
-        # low channel: the tap, the tail and the strobe to the tail fingers
+        # low channel tracks
         spans = {"INN": (col(c + 1), RISERS["INN"]), "tail": (col(c - 4), col(c + 4)), "clk": (col(c - 5), col(c + 5))}
         for net, (x1, x2) in spans.items():
             y = LOW_A[net]

@@ -97,8 +97,8 @@ miss the specification are listed in signoff/pending.
 | dumped trip against bisected trip | 1.8 and 2.9 steps (tt), 21 and 17 (slow_cold), 2.4 and 4.0 (fast_hot) | trips, seeds 1 and 2, CI waveforms measured again | schematic |
 | decision time at 5 mV, comparator 0 (bottom tap), worse sign | 0.49 to 1.03 ns | decide, every corner at -40 and 85 C, CI | schematic |
 | decision time at 5 mV, comparator 63 (top tap), worse sign | 0.30 to 0.55 ns | decide, every corner at -40 and 85 C, CI | schematic |
-| decision time at 5 mV, comparator 0, extracted array | 1.53 ns (tt, 85 C), 1.78 ns (tt, -40 C), 1.19 and 1.28 ns (fast_hot, 85 and -40 C); no decision within the strobe at slow_cold | decide in the array's configuration, 2026-12-23 | extracted |
-| comparator array area | 916.8 um by 27.1 um, 24,827 um2 | venrank_array, CI | layout |
+| decision time at 5 mV, comparator 0, extracted array | 1.18 and 1.35 ns (tt, 85 and -40 C), 0.90 and 0.96 ns (fast_hot, 85 and -40 C), 1.62 ns (slow_cold, 85 C); wrong side 5 mV below the trip at slow_cold and -40 C | decide in the array's configuration, 2026-12-23 | extracted |
+| comparator array area | 916.8 um by 26.7 um, 24,442 um2 | venrank_array, signoff run --only drc,lvs,pex, 2026-12-23 | layout |
 | comparator offset sigma | 12.2 to 12.9 mV | cmp_offset, every corner, seeds 1 and 2 | schematic |
 | trip shift after a strong decision of the other sign | 0.26 mV (tt), 0.15 mV (slow_cold), 0.38 mV (fast_hot) | cmp_memory | schematic |
 | kickback charge a decision | 0.19 fC (tt), 0.13 fC (slow_cold), 0.22 fC (fast_hot) | cmp_kick | schematic |
@@ -122,12 +122,13 @@ comparator at 0.74 V carries about 1 uA and does not decide in time. The compara
 pair size note keeps the sweep of three pair sizes: at slow_cold and -40 C only the chosen
 size decides within 1.5 ns (1.13 ns, against 1.58 ns at 0.84 um by 0.25 um).
 
-The drawn array (916.8 um by 27.1 um, 0.0248 mm2) passes DRC and LVS, but its wiring puts
-4.4 fF on each latch node and about 56 fF on each strobe segment line, against 0.5 and
-15 fF estimated. The extracted array then misses the 1.5 ns decision time at the bottom
-tap at tt and -40 C, and comparator 0 never resolves within the strobe at slow_cold. Every
-whole-circuit figure is therefore still taken on the array's schematic, which no longer
-carries wire loads.
+The drawn array (916.8 um by 26.7 um, 0.0244 mm2) passes DRC and LVS. With the latch wired
+on li1 its latch nodes carry 1.7 fF each, but each strobe segment line still carries about
+60 fF against 15 fF estimated, since the slice is 13.8 um wide against the 5 um pitch of
+the estimates. The extracted array meets the 1.5 ns decision time at tt and fast_hot, takes
+1.62 ns at slow_cold and 85 C, and at slow_cold and -40 C comparator 0 is still on the wrong
+side 5 mV below its trip at the capture. Every whole-circuit figure is therefore still
+taken on the array's schematic, which no longer carries wire loads.
 
 The comparators' kickback in the first 100 ps of a decision moves the held input by more
 with 64 comparators strobed (calibration) than with 15 (conversion). Bisection of one trip

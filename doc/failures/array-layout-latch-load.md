@@ -76,3 +76,94 @@ CLKC, the strobe's edge lifted lp to 1.93 V and dp to 1.98 V, above the 1.71 V s
 OUTP rose 1.89 ns after CLKC. The input pair then discharges lp, ln, dp and dn at a few
 microamperes, so the decision time at this corner scales with their total capacitance.
 Meeting 1.5 ns there still needs the latch wired on li1 with lp and ln near 1 fF.
+
+## Third pass
+
+The comparator core was redrawn. The latch nfets and the output nfets now sit in a row of
+their own under the p row, and each latch gate is one poly line through both rows, so each
+latch node is a single li1 column from its nfet's drain to its pfets' drains. lp crosses
+the gap between the rows once on li1, to the far latch gate and to its output inverter's
+gate, and ln does the same at a second height. dp and dn jog on met1 between the two
+lines. The input pair and the tail's two fingers moved to a row of their own over the low
+channel, which now also carries the slice's strobe to the tail fingers. The strobe reaches
+the four precharge gates on met2 under the p row and enters the core at the axis on met3,
+so it crosses lp and ln alike. In pair B the strobe inverter's pfet moved beside the NAND,
+so clkn stays within six columns instead of crossing the slice, and the segment line drops
+beside the NAND's strobe gates. The segment drivers and the strobe input inverter were
+doubled as well, the step that the second pass left out.
+
+The slice is now 13.80 um by 17.48 um, and the array 916.8 um by 26.66 um (24,442 um2).
+The width is still set by pair B's n row.
+
+The wiring capacitances below come from the Magic extraction (capacitance only) of
+`signoff run signoff/venrank_array.toml --only drc,lvs,pex`, extracted, 2026-12-23, summed
+as in the table of the second pass.
+
+| Net                     | Second pass | Third pass |
+|-------------------------|-------------|------------|
+| lp, ln (mean of 128)    | 4.39 fF     | 1.74 fF    |
+| dp, dn (mean of 128)    | 1.67 fF     | 0.80 fF    |
+| strobe in a slice       | 8.93 fF     | 8.60 fF    |
+| strobe segment line     | 56.1 fF     | 60.1 fF    |
+
+lp carries 1.70 fF and ln 1.78 fF. ln's line lies nearer the p row and the strobe under
+it. The two nodes couple 0.30 fF to each other, against about 1.0 fF before. clkn in a
+slice fell from 4.86 fF to 3.24 fF when the inverter's pfet moved. The segment line's
+wiring rose by the larger drivers' diffusion and risers.
+
+The figures below show where the time still goes at slow_cold and -40 C. They come from
+ngspice runs of the decide bench's extracted deck, extracted, 2026-12-23, with the input
+held 60 mV above the 0.74 V tap and the wiring capacitance of the named nets taken out of
+the netlist. The layout is that of the li1 latch with the strobe drivers at their first
+size, before the inverter's pfet moved.
+
+| Wiring taken out                     | CLKC to OUTP |
+|--------------------------------------|--------------|
+| none                                 | 1.495 ns     |
+| tail                                 | 1.463 ns     |
+| clkn                                 | 1.363 ns     |
+| lp, ln                               | 1.328 ns     |
+| segment lines and spine (stb, sa)    | 1.258 ns     |
+| lp, ln, dp, dn, tail                 | 1.237 ns     |
+| in-slice strobe and clkn             | 1.236 ns     |
+| strobe tree, in-slice strobe, clkn   | 1.068 ns     |
+
+In the first of these runs the slice's strobe rose 603 ps after CLKC, 282 ps of it on the
+segment line, and lp and ln peaked at 1.82 V after the strobe's edge.
+
+The decision times below come from `signoff sim signoff/venrank_array.toml decide` on the
+extracted array, 2026-12-23. "li1 latch" is the redrawn core alone, with the strobe
+drivers at their first size. "Third pass" adds the moved inverter pfet and the doubled
+drivers, and "third pass, first drivers" is the same layout with the drivers at their
+first size.
+
+| Layout                    | Corner    | Temperature | t_low_ns             | t_high_ns |
+|---------------------------|-----------|-------------|----------------------|-----------|
+| li1 latch                 | tt        | -40 C       | 1.432                | 0.874     |
+| li1 latch                 | tt        | 85 C        | 1.251                | 0.895     |
+| li1 latch                 | slow_cold | -40 C       | not resolved         |           |
+| li1 latch                 | slow_cold | 85 C        | wrong way at +5 mV   |           |
+| third pass                | tt        | -40 C       | 1.354                | 0.789     |
+| third pass                | tt        | 85 C        | 1.176                | 0.822     |
+| third pass                | slow_cold | -40 C       | wrong way at -5 mV   |           |
+| third pass                | slow_cold | 85 C        | 1.619                | 1.112     |
+| third pass                | fast_hot  | -40 C       | 0.961                | 0.603     |
+| third pass                | fast_hot  | 85 C        | 0.900                | 0.639     |
+| third pass, first drivers | tt        | -40 C       | 1.412                | 0.848     |
+| third pass, first drivers | tt        | 85 C        | 1.221                | 0.867     |
+| third pass, first drivers | slow_cold | -40 C       | wrong way at -5 mV   |           |
+| third pass, first drivers | slow_cold | 85 C        | 1.680                | 1.172     |
+| third pass, first drivers | fast_hot  | -40 C       | 1.017                | 0.653     |
+| third pass, first drivers | fast_hot  | 85 C        | 0.939                | 0.681     |
+
+"Not resolved" means that a bisection bound never moved. "Wrong way" means that Q0 was on
+the wrong side at the capture 5 mV above or below the trip found by bisection, and the
+bench stopped there. The row is met at tt and fast_hot, and the doubled drivers take 0.04
+to 0.06 ns off each figure. At slow_cold it is still missed: 1.62 ns at 85 C, and at -40 C
+comparator 0 still does not decide in time 5 mV below its trip. The whole-circuit runs
+were not repeated with the doubled drivers.
+
+The slice is 13.8 um wide against the 5 um pitch behind the 15 fF estimate, so each segment
+line is 220 um long, and the runs above put more time in the strobe path than in
+lp and ln. Meeting slow_cold needs a narrower slice with a shorter segment line and
+in-slice strobe, and lp and ln nearer 1 fF.
