@@ -9,20 +9,23 @@ venrank_cmp and its venrank_srl) is drawn once and placed 64 times in a row,
 with a dummy slice at each end whose devices have every terminal on the rail.
 
     VSS rail          T, EN and Q pins on met3 at the top edge
-    pair B, flipped   n row: strobe NAND and inverter, latch nfets, kickback neutralisers
+    pair B, flipped   n row: strobe NAND and inverter, NOR latch, kickback neutralisers
                       channel B
-                      p row: strobe pfets, latch pfets
+                      p row: strobe inverter and NAND pfets, NOR latch pfets
     VDD rail          shared n-well
-    pair A            p row: latch, precharge and output pfets
-                      channel A: strobe, dp and dn, latch nodes, outputs
-                      n row: lvt input pair, latch nfets, tail, output nfets
-                      low channel: INP trunk, tap line, tail
+    comparator core   p row: output, latch and precharge pfets
+                      gap: lp and ln on li1, dp and dn on met1, the strobe on met2
+                      latch row: latch and output nfets
+                      input row: lvt input pair and the tail's two fingers
+                      low channel: INP trunk, tap line, tail, strobe
     VSS rail
     strobe row        input inverter at the centre, segment drivers at the eighths
 
-Every gate is a vertical poly line on a column grid. Each contact rises on met1
-in its own column to its net's met2 track, so no two nets cross on one layer.
-Sources reach their rail on li1, and nets between the channels ride met3.
+Every gate is a vertical poly line on a column grid. In pair B and the strobe row
+each contact rises on met1 in its own column to its net's met2 track, so no two
+nets cross on one layer. In the core each latch gate is one poly line through the
+latch row and the p row. Sources reach their rail on li1, and nets between the
+pairs ride met3.
 """
 
 import pathlib
@@ -50,7 +53,7 @@ N_BOTTOM = 600        # n diffusion edge from the VSS rail centre (and p from VD
 PAD_A, PAD_B = 350, 950   # gate contact centres beyond the row's diffusion edge
 WIDE_GAP = 1540       # from a row's diffusion edge to its channel's first track
 NARROW_GAP = 800      # the same with every gate contact at PAD_A
-LOW_FIRST = 600       # the first track of a low channel, over the VSS rail
+LOW_FIRST = 600       # the first track of the low channel, over the VSS rail
 TRACK_HALF = 70       # half the width of a met2 track
 
 
@@ -87,23 +90,38 @@ def contact_count(width):
     return max(1, (width - 120 + 170) // 340)
 
 
+def via2(pen, x, y):
+    pen.centred("via2", x, y, 100, 100)
+    pen.centred("met2", x, y, 140, 185)
+    pen.centred("met3", x, y, 185, 165)
+
+
+def via1(pen, x, y):
+    pen.centred("via", x, y, 75, 75)
+    pen.centred("met1", x, y, 130, 160)
+    pen.centred("met2", x, y, 160, 130)
+
+
+def mcon(pen, x, y):
+    pen.centred("mcon", x, y, 85, 85)
+    pen.centred("met1", x, y, 115, 145)
+
+
 class Pair:
     """One row pair: an n row on the VSS rail, a channel of met2 tracks, a p row
-    under the VDD rail. tracks lists the channel's nets from the n side up, and
-    low the nets of a second channel between the VSS rail and the n row, which
-    terminals marked "down" reach. gap is from a row's diffusion to its channel's
-    first track: gate contacts in two staggered levels need the wider one."""
+    under the VDD rail. tracks lists the channel's nets from the n side up. Gate
+    contacts sit in two staggered levels between a row and its channel."""
 
-    def __init__(self, pen, n_width, p_width, tracks, low=(), gap=WIDE_GAP, x0=0, width=SLICE_W, dummy=False):
-        self.pen, self.x0, self.width, self.dummy, self.gap = pen, x0, width, dummy, gap
-        self.track_y = {net: LOW_FIRST + k * PITCH for k, net in enumerate(low)}
-        self.n_outer = LOW_FIRST + (len(low) - 1) * PITCH + NARROW_GAP if low else N_BOTTOM
+    def __init__(self, pen, n_width, p_width, tracks, x0=0, width=SLICE_W, dummy=False):
+        self.pen, self.x0, self.width, self.dummy = pen, x0, width, dummy
+        self.track_y = {}
+        self.n_outer = N_BOTTOM
         self.n_edge = self.n_outer + n_width                  # n diffusion edge facing the channel
         for k, nets in enumerate(tracks):
             for net in (nets if isinstance(nets, tuple) else (nets,)):
-                self.track_y[net] = self.n_edge + gap + k * PITCH
-        last = self.n_edge + gap + (len(tracks) - 1) * PITCH
-        self.p_edge = last + gap                              # p diffusion edge facing the channel
+                self.track_y[net] = self.n_edge + WIDE_GAP + k * PITCH
+        last = self.n_edge + WIDE_GAP + (len(tracks) - 1) * PITCH
+        self.p_edge = last + WIDE_GAP                         # p diffusion edge facing the channel
         self.p_top = self.p_edge + p_width
         self.vdd_y = self.p_top + N_BOTTOM
         self.reach = {}                                       # net: [x of every via to its track]
@@ -124,19 +142,16 @@ class Pair:
         pen.box("nsdm", x1, self.n_outer - 125, x2, self.n_edge + 125)
         pen.box("psdm", x1, self.p_edge - 125, x2, self.p_top + 125)
         pen.box("nwell", x1 - 300, self.p_edge - 400, x2 + 300, self.vdd_y + 600)
-        reach = 1140 if self.gap == WIDE_GAP else 540
         for edge, side in ((self.n_edge, 1), (self.p_edge, -1)):
-            pen.box("npc", x1, edge + side * 160, x2, edge + side * reach)
-        if self.n_outer != N_BOTTOM:
-            pen.box("npc", x1, self.n_outer - 160, x2, self.n_outer - 540)
+            pen.box("npc", x1, edge + side * 160, x2, edge + side * 1140)
 
     # transistors -----------------------------------------------------------------
     def strip(self, row, width, first, items):
         """A diffusion strip from column first. items: ("c", net) is a contact,
         ("g", net, L, level) a gate; gates with no contact between share diffusion.
         A gate of L over 0.35 um takes three columns. level 0 or 1 staggers the
-        contacts of neighbouring gates; "down" takes a gate or contact of the n row
-        to the low channel."""
+        contacts of neighbouring gates. A "joined" contact is drawn by the strip
+        that shares it, so that strips of two widths meet there."""
         pen, rail = self.pen, "VSS" if row == "n" else "VDD"
         side = 1 if row == "n" else -1
         if row == "n":
@@ -156,21 +171,21 @@ class Pair:
                     self.contact(row, (x + x_next) // 2, width, outer, inner, side, rail, to_pads=False)
         for k, (x, item) in enumerate(placed):
             net = rail if self.dummy else item[1]
-            down = item[-1] == "down"
             if item[0] == "c":
-                self.contact(row, x, width, outer, inner, side, net, down=down)
+                if item[-1] != "joined":
+                    self.contact(row, x, width, outer, inner, side, net)
             else:
                 tie = None
                 if self.dummy:   # li at the gate contact's height to the nearest contact, which is on the rail
                     tie = min((abs(xc - x), xc) for xc, other in placed if other[0] == "c")[1]
-                pad = outer - PAD_A if down else edge + side * (PAD_A if item[3] == 0 else PAD_B)
-                self.gate(row, x, item[2], outer, inner, pad, side, net, tie, down)
+                pad = edge + side * (PAD_A if item[3] == 0 else PAD_B)
+                self.gate(row, x, item[2], outer, inner, pad, side, net, tie)
 
     def lvt(self, first, last, width):
         """lvtn over the n strips from column first to last, the widest of them width."""
         self.pen.box("lvtn", self.x0 + col(first) - 325, self.n_outer - 180, self.x0 + col(last) + 325, self.n_outer + width + 180)
 
-    def contact(self, row, x, width, outer, inner, side, net, to_pads=True, down=False):
+    def contact(self, row, x, width, outer, inner, side, net, to_pads=True):
         pen, n = self.pen, contact_count(width)
         mid = (outer + inner) // 2
         ys = [round(mid + (k - (n - 1) / 2) * 340) for k in range(n)]
@@ -187,15 +202,14 @@ class Pair:
             pen.box("li", x - 85, low, x + 85, high)
             return
         pen.box("li", x - 85, min(ys) - 170, x + 85, max(ys) + 170)
-        y_m = (min(ys) if down else max(ys)) if row == "n" else min(ys)
-        pen.centred("mcon", x, y_m, 85, 85)
-        pen.centred("met1", x, y_m, 115, 145)
-        self.riser1(row, x, y_m, net, down)
+        y_m = max(ys) if row == "n" else min(ys)
+        mcon(pen, x, y_m)
+        self.riser1(row, x, y_m, net)
 
-    def gate(self, row, x, length, outer, inner, pad, side, net, tie, down=False):
+    def gate(self, row, x, length, outer, inner, pad, side, net, tie):
         pen = self.pen
         half = length // 2
-        pen.box("poly", x - half, (inner + side * 130) if down else (outer - side * 130), x + half, pad)
+        pen.box("poly", x - half, outer - side * 130, x + half, pad)
         head = max(135, half)
         pen.box("poly", x - head, pad - 165, x + head, pad + 165)
         pen.centred("licon", x, pad, 85, 85)
@@ -203,16 +217,14 @@ class Pair:
         if tie is not None:
             pen.box("li", min(x, tie) - 85, pad - 85, max(x, tie) + 85, pad + 85)
             return
-        pen.centred("mcon", x, pad, 85, 85)
-        pen.centred("met1", x, pad, 115, 145)
-        self.riser1(row, x, pad, net, down)
+        mcon(pen, x, pad)
+        self.riser1(row, x, pad, net)
 
-    def riser1(self, row, x, y, net, down=False):
+    def riser1(self, row, x, y, net):
         """met1 from a contact to its net's track, and the via onto the track."""
         slot = round((x - self.x0 - PITCH // 2) / PITCH)
-        other = None if down else self.columns["p" if row == "n" else "n"].get(slot)
-        if not down:
-            self.columns[row][slot] = net
+        other = self.columns["p" if row == "n" else "n"].get(slot)
+        self.columns[row][slot] = net
         track = self.track_y[net]
         if other is not None and other != net:
             mine, theirs = track, self.track_y[other]
@@ -223,32 +235,11 @@ class Pair:
         self.reach.setdefault(net, []).append(x)
 
     def via1(self, x, y):
-        self.pen.centred("via", x, y, 75, 75)
-        self.pen.centred("met1", x, y, 130, 160)
-        self.pen.centred("met2", x, y, 160, 130)
+        via1(self.pen, x, y)
 
     def via2(self, x, net):
-        y = self.track_y[net]
-        self.pen.centred("via2", x, y, 100, 100)
-        self.pen.centred("met2", x, y, 140, 185)
-        self.pen.centred("met3", x, y, 185, 165)
+        via2(self.pen, x, self.track_y[net])
         self.reach.setdefault(net, []).append(x)
-
-    def swap_latch_nodes(self):
-        """lp steps up a track on met1 at the axis; ln crosses it on met3 from its
-        left piece to its right piece."""
-        pen, y = self.pen, self.track_y
-        x = self.x0 + col(CENTRE)
-        self.via1(x, y["lp"])
-        self.via1(x, y["lp.r"])
-        pen.box("met1", x - 70, y["lp"], x + 70, y["lp.r"])
-        self.reach["lp"].append(x)
-        self.reach["lp.r"].append(x)
-        left, right = self.x0 + col(CENTRE - 3), self.x0 + col(CENTRE + 2)
-        self.via2(left, "ln")
-        self.via2(right, "ln.r")
-        pen.box("met3", left - 185, y["ln"] - 165, right + 185, y["ln"] + 165)
-        pen.box("met3", right - 185, y["ln.r"], right + 185, y["ln"])
 
     def local_tracks(self, nets):
         """met2 over the span of each local net's vias."""
@@ -260,69 +251,265 @@ class Pair:
 
 
 # ------------------------------------------------------------------------------
-# the slice
+# pair A: the comparator core
 # ------------------------------------------------------------------------------
 CENTRE = 14   # the column of the symmetry axis of the comparator core
 
-# pair A's channels, from the n row up. The input pair's gates and the tail go
-# down to the low channel, so that the latch nodes' channel is short. The strobe
-# takes the track next to the p row, so that the risers of the precharge gates
-# cross no latch track. The drains of the input pair and the outputs share
-# heights on either side of the axis.
-# The latch nodes swap tracks at the axis (lp on the left, lp.r on the right), so
-# each sees the same neighbours; ln crosses over lp on met3. MEMORY_PRECHARGE
-# adds the pfets that precharge dp and dn.
-LOW_A = ["INP", "INN", "tail"]
-TRACKS_A = [("dp", "dn"), ("lp", "ln.r"), ("ln", "lp.r"), ("OUTP", "OUTN"), "clk"]
-MEMORY_PRECHARGE = True
+# heights in pair A from its VSS rail
+LOW_A = {net: LOW_FIRST + k * PITCH for k, net in enumerate(("INP", "INN", "tail", "clk"))}
+INPUT_BOTTOM = LOW_A["clk"] + NARROW_GAP   # input pair and tail fingers
+INPUT_TOP = INPUT_BOTTOM + 1260
+LATCH_BOTTOM = INPUT_TOP + 400             # latch and output nfets
+LATCH_TOP = LATCH_BOTTOM + 420
+LP_Y = LATCH_TOP + PAD_A                   # lp across the gap, on li1
+DRAIN_Y = LP_Y + 340                       # dp and dn jog on met1; the outputs leave
+LN_Y = DRAIN_Y + 340                       # ln across the gap, on li1
+CLK_Y = LN_Y + 360                         # the strobe on met2 over the precharge gates
+P_BOTTOM = CLK_Y + PAD_A
+P_TOP = P_BOTTOM + 420
+VDD_A = P_TOP + N_BOTTOM
+
+# Rows by column from CENTRE - 9, mirrored about CENTRE. A contact is its net, a
+# gate ("g", net). Gates in the same column of the latch row and the p row are
+# one poly line, so each latch node is one li column from its nfet to its pfets.
+INPUT_ROW = {-6: "VSS", -5: ("g", "clk"), -4: "tail", -2: "dp", -1: ("g", "INP"), 0: "tail"}
+LATCH_ROW = {-9: "OUTP", -8: ("g", "lp"), -7: "VSS", -5: "lp", -4: ("g", "ln"), -3: "dp"}
+P_ROW = {-9: "OUTP", -8: ("g", "lp"), -7: "VDD", -6: ("g", "clk"), -5: "lp", -4: ("g", "ln"),
+         -3: "VDD", -2: ("g", "clk"), -1: "dp"}
+MIRROR = {"lp": "ln", "ln": "lp", "dp": "dn", "OUTP": "OUTN", "INP": "INN"}
+INPUT_L = 350
+
+
+def mirrored(row):
+    """A row's columns from its left half, with the right half mirrored about CENTRE."""
+    full = {}
+    for offset, item in row.items():
+        right = ("g", MIRROR.get(item[1], item[1])) if isinstance(item, tuple) else MIRROR.get(item, item)
+        full[CENTRE + offset] = item
+        full[CENTRE - offset] = right
+    return dict(sorted(full.items()))
+
+
+def runs(row):
+    """Split a row into strips of neighbouring columns."""
+    strips, last = [], None
+    for column in row:
+        if last is None or column - last > 1:
+            strips.append([])
+        strips[-1].append(column)
+        last = column
+    return strips
+
+
+class Core:
+    """Input pair and tail over the low channel, then the latch nfets and the
+    output nfets, then the p row. lp and ln each cross the gap between the latch
+    row and the p row once on li1, and dp and dn jog on met1 between them."""
+
+    def __init__(self, pen, dummy=False):
+        self.pen, self.dummy = pen, dummy
+        self.vdd_y = VDD_A
+        self.contacts = {}          # (row, column): licon heights
+        self.rails()
+        self.input_row()
+        self.latch_rows()
+        if not dummy:
+            self.wire()
+
+    def rails(self):
+        pen, width = self.pen, SLICE_W
+        for y, implant in ((0, "psdm"), (VDD_A, "nsdm")):
+            pen.box("tap", 0, y - 205, width, y + 205)
+            pen.box(implant, 0, y - 330, width, y + 330)
+            pen.box("li", 0, y - 165, width, y + 165)
+            pen.box("met1", 0, y - 240, width, y + 240)
+            for i in range(COLUMNS):
+                pen.centred("licon", col(i), y, 85, 85)
+                pen.centred("mcon", col(i), y, 85, 85)
+        pen.box("nsdm", 0, INPUT_BOTTOM - 125, width, LATCH_TOP + 125)
+        pen.box("psdm", 0, P_BOTTOM - 125, width, P_TOP + 125)
+        pen.box("nwell", -300, P_BOTTOM - 400, width + 300, VDD_A + 600)
+        pen.box("npc", 0, INPUT_BOTTOM - 540, width, INPUT_BOTTOM - 160)
+        pen.box("npc", 0, LATCH_TOP + 160, width, P_BOTTOM - 160)
+
+        # lvt input pair and latch nfets, one region
+        pen.box("lvtn", col(CENTRE - 2) - 325, INPUT_BOTTOM - 180, col(CENTRE + 2) + 325, LATCH_BOTTOM - 180)
+        pen.box("lvtn", col(CENTRE - 5) - 325, LATCH_BOTTOM - 180, col(CENTRE + 5) + 325, LATCH_TOP + 180)
+
+    # devices ---------------------------------------------------------------------
+    def diffusion(self, row, bottom, top, columns, items):
+        pen = self.pen
+        pen.box("diff", col(columns[0]) - 145, bottom, col(columns[-1]) + 145, top)
+        for column in columns:
+            item = items[column]
+            if isinstance(item, tuple):
+                length = INPUT_L if item[1] in ("INP", "INN") else 150
+                pen.box("poly", col(column) - length // 2, bottom - 130, col(column) + length // 2, top + 130)
+                continue
+            n = contact_count(top - bottom)
+            mid = (bottom + top) // 2
+            ys = [round(mid + (k - (n - 1) / 2) * 340) for k in range(n)]
+            for y in ys:
+                pen.centred("licon", col(column), y, 85, 85)
+            pen.box("li", col(column) - 85, min(ys) - 170, col(column) + 85, max(ys) + 170)
+            self.contacts[row, column] = ys
+
+    def pad(self, column, y, stem_from, length=150):
+        """A gate contact at y, its poly stem reaching back to the gate at stem_from."""
+        pen, x = self.pen, col(column)
+        pen.box("poly", x - length // 2, stem_from, x + length // 2, y)
+        head = max(135, length // 2)
+        pen.box("poly", x - head, y - 165, x + head, y + 165)
+        pen.centred("licon", x, y, 85, 85)
+        pen.centred("li", x, y, 170, 85)
+
+    def to_rail(self, row, column, reach=None):
+        """li from a contact to its row's rail, and on to reach."""
+        ys = self.contacts[row, column]
+        x = col(column)
+        if row == "p":
+            low = min(ys) - 170 if reach is None else reach
+            self.pen.box("li", x - 85, low, x + 85, VDD_A)
+        else:
+            high = max(ys) + 170 if reach is None else reach
+            self.pen.box("li", x - 85, 0, x + 85, high)
+
+    def tie(self, y, gate, contact):
+        self.pen.box("li", min(col(gate), col(contact)) - 85, y - 85, max(col(gate), col(contact)) + 85, y + 85)
+
+    def input_row(self):
+        pen, row = self.pen, mirrored(INPUT_ROW)
+        pad_y = INPUT_BOTTOM - PAD_A
+        for columns in runs(row):
+            top = INPUT_BOTTOM + (1260 if row[columns[0]] == "dp" else 420)
+            self.diffusion("input", INPUT_BOTTOM, top, columns, row)
+        for column, item in row.items():
+            if isinstance(item, tuple):
+                length = INPUT_L if item[1] in ("INP", "INN") else 150
+                self.pad(column, pad_y, INPUT_BOTTOM - 130, length)
+                if self.dummy:
+                    self.tie(pad_y, column, column - 1 if column < CENTRE else column + 1)
+                else:
+                    mcon(pen, col(column), pad_y)
+                    self.riser(col(column), pad_y, LOW_A[item[1]])
+            elif item == "VSS" or self.dummy:
+                self.to_rail("input", column)
+            elif item == "tail":
+                y = min(self.contacts["input", column])
+                mcon(pen, col(column), y)
+                self.riser(col(column), y, LOW_A["tail"])
+
+    def latch_rows(self):
+        pen = self.pen
+        n_row, p_row = mirrored(LATCH_ROW), mirrored(P_ROW)
+        for columns in runs(n_row):
+            self.diffusion("n", LATCH_BOTTOM, LATCH_TOP, columns, n_row)
+        for columns in runs(p_row):
+            self.diffusion("p", P_BOTTOM, P_TOP, columns, p_row)
+
+        # gate contacts
+        shared = [column for column, item in n_row.items() if isinstance(item, tuple)]
+        for column in shared:
+            if self.dummy:
+                # the dummy's poly is cut in the gap, so that each half ties to its own rail
+                self.pad(column, LP_Y, LATCH_TOP + 130)
+                self.pad(column, CLK_Y, P_BOTTOM - 130)
+            else:
+                self.pad(column, LP_Y if n_row[column][1] == "lp" else LN_Y, LATCH_TOP + 130)
+                pen.box("poly", col(column) - 75, LATCH_TOP, col(column) + 75, P_BOTTOM)
+        for column, item in p_row.items():
+            if isinstance(item, tuple) and column not in shared:
+                self.pad(column, CLK_Y, P_BOTTOM - 130)
+
+        if self.dummy:
+            for column, item in n_row.items():
+                if not isinstance(item, tuple):
+                    self.to_rail("n", column)
+            for column, item in p_row.items():
+                if not isinstance(item, tuple):
+                    self.to_rail("p", column)
+            for column in shared:
+                inner = column + 1 if column < CENTRE else column - 1
+                self.to_rail("n", inner, LP_Y + 85)
+                self.tie(LP_Y, column, inner)
+            for column in shared:
+                inner = column + 1 if column < CENTRE else column - 1
+                self.to_rail("p", inner, CLK_Y - 85)
+                self.tie(CLK_Y, column, inner)
+                self.tie(CLK_Y, column + 2 if column < CENTRE else column - 2, inner)
+            return
+        for column, item in n_row.items():
+            if item == "VSS":
+                self.to_rail("n", column)
+        for column, item in p_row.items():
+            if item == "VDD":
+                self.to_rail("p", column)
+
+    def riser(self, x, y, track):
+        self.pen.box("met1", x - 70, min(y, track), x + 70, max(y, track))
+        via1(self.pen, x, track)
+
+    # wiring ----------------------------------------------------------------------
+    def wire(self):
+        pen = self.pen
+        c = CENTRE
+        for side in (-1, 1):
+            # latch node, its li1 column and its line across the gap
+            node = col(c + 5 * side)
+            pen.box("li", node - 85, LATCH_BOTTOM, node + 85, P_TOP)
+            y = LP_Y if side < 0 else LN_Y
+            near, far = col(c + 8 * side), col(c - 4 * side)
+            pen.box("li", min(near, far) - 170, y - 85, max(near, far) + 170, y + 85)
+
+            # input pair drain to the latch nfet on li1, on to the precharge pfet on met1
+            low, high, p = col(c + 2 * side), col(c + 3 * side), col(c + side)
+            jog = INPUT_TOP + 200
+            pen.box("li", low - 85, INPUT_TOP - 400, low + 85, jog + 85)
+            pen.box("li", min(low, high) - 85, jog - 85, max(low, high) + 85, jog + 85)
+            pen.box("li", high - 85, jog - 85, high + 85, LATCH_BOTTOM + 200)
+            n_y = self.contacts["n", c + 3 * side][0]
+            p_y = self.contacts["p", c + side][0]
+            mcon(pen, high, n_y)
+            mcon(pen, p, p_y)
+            pen.box("met1", high - 70, n_y, high + 70, DRAIN_Y)
+            pen.box("met1", min(high, p) - 70, DRAIN_Y - 70, max(high, p) + 70, DRAIN_Y + 70)
+            pen.box("met1", p - 70, DRAIN_Y, p + 70, p_y)
+
+            # output column and its via stack
+            out = col(c + 9 * side)
+            pen.box("li", out - 85, LATCH_BOTTOM, out + 85, P_TOP)
+            mcon(pen, out, DRAIN_Y)
+            via1(pen, out, DRAIN_Y)
+            via2(pen, out, DRAIN_Y)
+
+        # strobe on met2 over the precharge gates
+        gates = [col(c + k) for k in (-6, -2, 2, 6)]
+        for x in gates:
+            mcon(pen, x, CLK_Y)
+            via1(pen, x, CLK_Y)
+        pen.box("met2", gates[0] - 160, CLK_Y - TRACK_HALF, gates[-1] + 160, CLK_Y + TRACK_HALF)
+
+        # low channel tracks
+        spans = {"INN": (col(c + 1), RISERS["INN"]), "tail": (col(c - 4), col(c + 4)), "clk": (col(c - 5), col(c + 5))}
+        for net, (x1, x2) in spans.items():
+            y = LOW_A[net]
+            pen.box("met2", x1 - 160, y - TRACK_HALF, x2 + 160, y + TRACK_HALF)
+
+
+# ------------------------------------------------------------------------------
+# pair B and the slice
+# ------------------------------------------------------------------------------
 # channel B: the strobe, clkn and clk each between tracks that stand still at the
 # strobe's edges, since clkn moves against both of the others
 TRACKS_B = ["EN", "STB", "OUTN", "clkn", "OUTP", "memb", "Q", "clk", ("INP", "INN")]
-GLOBAL = {"A": {"INP"}, "B": set()}
 STROBE_HALF = 200     # half the width of a strobe segment line on met4
 
 # met3 risers: T to the low channel and the neutralisers' gate, INP from the trunk
-# to the neutraliser, EN and Q to the top edge, the strobe and outputs between the channels
-RISERS = {"INN": col(24), "INP": col(20), "OUTP": col(2), "OUTN": col(26), "clk": col(7),
+# to the neutraliser, EN and Q to the top edge, the strobe and outputs between the pairs
+RISERS = {"INN": col(26), "INP": col(21), "OUTP": col(5), "OUTN": col(23), "clk": col(CENTRE),
           "EN": col(4), "Q": col(12)}
-BETWEEN = ("OUTP", "OUTN", "clk", "INP")
-
-
-def pair_a(pen, dummy=False):
-    """Comparator core: lvt input pair, latch, tail, output inverters; latch and precharge pfets."""
-    pair = Pair(pen, 1260, 420, TRACKS_A, low=LOW_A, gap=NARROW_GAP, dummy=dummy)
-    pair.rails()
-    lvt, n, down = 350, 150, "down"
-    c = CENTRE
-
-    # output inverters with the tail's two fingers, at both ends
-    pair.strip("n", 420, c - 12, [("c", "OUTP"), ("g", "lp", n, 0), ("c", "VSS"), ("g", "clk", n, 0), ("c", "tail", down)])
-    pair.strip("n", 420, c + 8, [("c", "tail", down), ("g", "clk", n, 0), ("c", "VSS"), ("g", "ln.r", n, 0), ("c", "OUTN")])
-
-    # latch nfets and the input pair
-    pair.strip("n", 420, c - 6, [("c", "dp"), ("g", "ln", n, 0), ("c", "lp")])
-    pair.strip("n", 1260, c - 2, [("c", "dp"), ("g", "INP", lvt, 0, down), ("c", "tail", down),
-                                  ("g", "INN", lvt, 0, down), ("c", "dn")])
-    pair.strip("n", 420, c + 4, [("c", "ln.r"), ("g", "lp.r", n, 0), ("c", "dn")])
-    pair.lvt(c - 6, c + 6, 1260)
-
-    # latch pfets and precharge (M5 M7 | M8 M6)
-    pair.strip("p", 420, c - 4, [("c", "VDD"), ("g", "ln", n, 0), ("c", "lp"), ("g", "clk", n, 0),
-                                 ("c", "VDD"), ("g", "clk", n, 0), ("c", "ln.r"), ("g", "lp.r", n, 0), ("c", "VDD")])
-
-    # output inverter pfets, sharing VDD with the dp and dn precharge
-    left, right = [("c", "OUTP"), ("g", "lp", n, 0), ("c", "VDD")], [("c", "VDD"), ("g", "ln.r", n, 0), ("c", "OUTN")]
-    if MEMORY_PRECHARGE:
-        left, right = left + [("g", "clk", n, 0), ("c", "dp")], [("c", "dn"), ("g", "clk", n, 0)] + right
-    pair.strip("p", 420, c - 12, left)
-    pair.strip("p", 420, c + 12 - len(right) + 1, right)
-
-    if not dummy:
-        # outputs run to the axis, so that both latch nodes see both outputs alike
-        pair.reach["OUTP"].append(col(c - 1))
-        pair.reach["OUTN"].append(col(c + 1))
-        pair.swap_latch_nodes()
-    return pair
+# where each riser lands in pair A
+LANDING = {"OUTP": DRAIN_Y, "OUTN": DRAIN_Y, "clk": LOW_A["clk"], "INP": LOW_A["INP"], "INN": LOW_A["INN"]}
 
 
 def pair_b(pen, vdd_y, dummy=False):
@@ -332,53 +519,48 @@ def pair_b(pen, vdd_y, dummy=False):
     pair.rails()
     n = 150
 
-    # strobe NAND (EN over CLKC) and inverter
-    pair.strip("n", 640, 1, [("c", "clkn"), ("g", "EN", n, 0), ("g", "STB", n, 1), ("c", "VSS"),
+    # strobe NAND (EN over CLKC) and inverter, the inverter's pfet sharing VDD with the NAND
+    pair.strip("n", 640, 3, [("c", "clkn"), ("g", "EN", n, 0), ("g", "STB", n, 1), ("c", "VSS"),
                              ("g", "clkn", n, 0), ("c", "clk")])
-    pair.strip("p", 420, 1, [("c", "VDD"), ("g", "STB", n, 0), ("c", "clkn"), ("g", "EN", n, 0), ("c", "VDD")])
-    pair.strip("p", 1260, 27, [("c", "VDD"), ("g", "clkn", n, 0), ("c", "clk")])
+    pair.strip("p", 1260, 1, [("c", "clk"), ("g", "clkn", n, 0), ("c", "VDD", "joined")])
+    pair.strip("p", 420, 3, [("c", "VDD"), ("g", "STB", n, 0), ("c", "clkn"), ("g", "EN", n, 0), ("c", "VDD")])
 
     # NOR latch: S = OUTP, R = OUTN, Q the latch node
-    pair.strip("n", 420, 8, [("c", "VSS"), ("g", "OUTN", n, 0), ("c", "Q"), ("g", "memb", n, 0), ("c", "VSS"),
-                             ("g", "Q", n, 0), ("c", "memb"), ("g", "OUTP", n, 0), ("c", "VSS")])
-    pair.strip("p", 840, 8, [("c", "VDD"), ("g", "OUTP", n, 0), ("g", "Q", n, 1), ("c", "memb")])
-    pair.strip("p", 1260, 14, [("c", "Q"), ("g", "memb", n, 0), ("g", "OUTN", n, 1), ("c", "VDD")])
+    pair.strip("n", 420, 10, [("c", "VSS"), ("g", "OUTN", n, 0), ("c", "Q"), ("g", "memb", n, 0), ("c", "VSS"),
+                              ("g", "Q", n, 0), ("c", "memb"), ("g", "OUTP", n, 0), ("c", "VSS")])
+    pair.strip("p", 840, 10, [("c", "VDD"), ("g", "OUTP", n, 0), ("g", "Q", n, 1), ("c", "memb")])
+    pair.strip("p", 1260, 16, [("c", "Q"), ("g", "memb", n, 0), ("g", "OUTN", n, 1), ("c", "VDD")])
 
     # kickback neutralisers, sharing the strobe between them
-    pair.strip("n", 420, 18, [("c", "clk"), ("g", "INP", 1200, 0), ("c", "clk"), ("g", "INN", 1200, 0), ("c", "clk")])
-    pair.lvt(18, 26, 420)
+    pair.strip("n", 420, 20, [("c", "clk"), ("g", "INP", 1200, 0), ("c", "clk"), ("g", "INN", 1200, 0), ("c", "clk")])
+    pair.lvt(20, 28, 420)
     return pair
 
 
 def draw_slice(layout, name, dummy):
     cell = layout.create_cell(name)
-    a = pair_a(Pen(cell), dummy)
+    a = Core(Pen(cell), dummy)
     b = pair_b(Pen(cell, flip=True), a.vdd_y, dummy)
     height = b.pen.dy           # top VSS rail centre
     if not dummy:
-        b_top = height
+        pen = Pen(cell)
         for net, x in RISERS.items():
-            if net in BETWEEN:
-                a.via2(x, net)
-                b.via2(x, net)
-                Pen(cell).box("met3", x - 150, a.track_y[net], x + 150, b.pen.y(b.track_y[net]))
-            elif net == "INN":
-                a.via2(x, net)
-                b.via2(x, net)
-                Pen(cell).box("met3", x - 150, a.track_y[net], x + 150, b_top + 400)
-            else:
-                b.via2(x, net)
-                Pen(cell).box("met3", x - 150, b.pen.y(b.track_y[net]), x + 150, b_top + 400)
+            b.via2(x, net)
+            top = height + 400 if net in ("INN", "EN", "Q") else b.pen.y(b.track_y[net])
+            bottom = LANDING.get(net, b.pen.y(b.track_y[net]))
+            if net in LANDING and net not in ("OUTP", "OUTN"):
+                via2(pen, x, bottom)
+            pen.box("met3", x - 150, bottom, x + 150, top)
+        via2(pen, RISERS["clk"], CLK_Y)
 
         # the strobe drops from its segment line on met4 beside its two gates
-        x, y = col(2), b.pen.y(b.track_y["STB"])
+        x, y = col(6), b.pen.y(b.track_y["STB"])
         b.via2(x, "STB")
-        Pen(cell).centred("met3", x, y, 250, 250)
-        Pen(cell).centred("via3", x, y, 100, 100)
-        Pen(cell).centred("met4", x, y, 200, STROBE_HALF)
+        pen.centred("met3", x, y, 250, 250)
+        pen.centred("via3", x, y, 100, 100)
+        pen.centred("met4", x, y, 200, STROBE_HALF)
 
-        a.local_tracks([net for net in a.track_y if net not in GLOBAL["A"]])
-        b.local_tracks([net for net in b.track_y if net not in GLOBAL["B"]])
+        b.local_tracks(list(b.track_y))
     return cell, a, b, height
 
 
@@ -404,17 +586,16 @@ def strobe_row(top, width, x_array):
         """the first column of a strip of this many columns centred on fraction of the array"""
         return round((fraction * span - PITCH // 2) / PITCH) - columns // 2
 
-    # the input inverter: three n fingers and six p fingers of 1.26 um
-    first = at(0.5, 13)
-    pair.strip("n", 1260, first + 2, [("c", "VSS"), ("g", "CLKC", n, 0), ("c", "sa1"), ("g", "CLKC", n, 0),
-                                      ("c", "VSS"), ("g", "CLKC", n, 0), ("c", "sa1")])
-    pair.strip("p", 1260, first, [("c", "VDD")] + [("g", "CLKC", n, 0), ("c", "sa1"), ("g", "CLKC", n, 0), ("c", "VDD")] * 3)
+    # the input inverter: four n fingers and eight p fingers of 1.26 um
+    first = at(0.5, 17)
+    pair.strip("n", 1260, first + 4, [("c", "VSS")] + [("g", "CLKC", n, 0), ("c", "sa1"), ("g", "CLKC", n, 0), ("c", "VSS")] * 2)
+    pair.strip("p", 1260, first, [("c", "VDD")] + [("g", "CLKC", n, 0), ("c", "sa1"), ("g", "CLKC", n, 0), ("c", "VDD")] * 4)
     centre_x = []
     for segment in range(SEGMENTS):
         fraction = (2 * segment + 1) / (2 * SEGMENTS)
-        first = at(fraction, 9)
-        pair.strip("n", 1260, first + 2, [("c", "stb"), ("g", "sa2", n, 0), ("c", "VSS"), ("g", "sa2", n, 0), ("c", "stb")])
-        pair.strip("p", 1260, first, [("c", "VDD")] + [("g", "sa2", n, 0), ("c", "stb"), ("g", "sa2", n, 0), ("c", "VDD")] * 2)
+        first = at(fraction, 17)
+        pair.strip("n", 1260, first + 4, [("c", "stb")] + [("g", "sa2", n, 0), ("c", "VSS"), ("g", "sa2", n, 0), ("c", "stb")] * 2)
+        pair.strip("p", 1260, first, [("c", "VDD")] + [("g", "sa2", n, 0), ("c", "stb"), ("g", "sa2", n, 0), ("c", "VDD")] * 4)
         centre_x.append(x_array + round(fraction * span))
         for net in ("stb", "sa2"):
             pair.reach[f"{net}{segment}"] = pair.reach.pop(net)
@@ -463,7 +644,7 @@ def main():
     b_pen = Pen(top, flip=True, dy=height)
 
     # the input trunk, the whole length of channel A, labelled at the left edge
-    y_inp = a.track_y["INP"]
+    y_inp = LOW_A["INP"]
     pen.box("met2", 0, y_inp - TRACK_HALF, x_end, y_inp + TRACK_HALF)
     label(top, "met2", "INP", 100, y_inp)
 
