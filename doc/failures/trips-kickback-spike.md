@@ -51,3 +51,12 @@ The spike itself is not fixed yet. It must shrink to about a millivolt during th
 decision window at every corner, for example by a neutraliser whose charge follows the
 tail rather than the strobe's edge, or by more hold capacitance, which costs sampler
 bandwidth. Until then dnl and trip_dump stand in the pending list with their figures.
+
+## Later finding
+
+The runs above limited the time step to 200 ps, under which decisions near a trip came
+out wrong in the whole circuit (see the note on decisions turned by long time steps). The
+16 to 21 steps of comparator 63 at slow_cold, and the open brackets of the searches, are
+mostly that effect rather than the spike. The spike is still there with the 50 ps limit
+(25 to 31 mV above the held level in the sweep of slow_cold seed 1 between 1.0 and 1.1 V,
+in a copy of the deck run outside `signoff`).
