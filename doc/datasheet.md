@@ -77,24 +77,24 @@ selection. Every other change of TEST is ignored until the next reset release.
 
 The table below lists the measured figures. Each names the run that made it and whether it
 comes from the schematic or the extracted layout. No model exists yet. "CI" is the run of
-`.ci/run` on a clean clone of commit c267c4f on 2026-12-23, and the other runs are
-`signoff sim` runs of the bench named, on the same design. The trips figures were taken
-again from the waveforms that the CI run saved, by the trips measurement as committed
-after it, which reads each held level 60 ps before the strobe's edge instead of at it.
+`.ci/run` on a clean clone of commit 0942342 on 2026-12-23, the first with the
+whole-circuit time step limited to 50 ps, and the other runs are `signoff sim` runs of the
+bench named. The array's strobe drivers were enlarged after that run with the third layout
+pass, and the whole-circuit figures were not taken again with them.
 Every whole-circuit figure is taken on the array's schematic (see section 5). Figures that
 miss the specification are listed in signoff/pending.
 
 | figure | value | run | source |
 |---|---|---|---|
-| missing codes, tt without mismatch | 0 (narrowest code 12.5 mV) | full, tt, CI | schematic |
+| missing codes, tt without mismatch | 0 (narrowest code 15.0 mV) | full, tt, CI | schematic |
 | calibration time, tt | 90 cycles (446 ns) | full, tt, CI | schematic |
 | CAL_FLAG after calibration, tt | low | full, tt, CI | schematic |
 | power, normal mode, 200 MS/s, ladder included, logic excluded | 1.09 mW | full, tt, CI | schematic |
-| missing codes with mismatch | 0 at every corner and seed | trips, every corner, seeds 1 and 2, CI waveforms measured again | schematic |
-| narrowest code with mismatch | 12.5 and 7.3 mV (tt), 2.5 and 0 mV (slow_cold), 5.0 and 7.9 mV (fast_hot) | trips, seeds 1 and 2, CI waveforms measured again | schematic |
+| missing codes with mismatch | 0 at every corner and seed | trips, every corner, seeds 1 and 2, CI | schematic |
+| narrowest code with mismatch | 12.5 and 9.6 mV (tt), 12.3 and 12.5 mV (slow_cold), 15.0 and 10.0 mV (fast_hot) | trips, seeds 1 and 2, CI | schematic |
 | calibration time to SDO_EN with mismatch | 90 cycles at every corner and seed | trips, CI | schematic |
-| calibrated DNL | 0.44 and 0.84 LSB (tt), 0.78 and 3.0 LSB (slow_cold), 1.39 and 0.96 LSB (fast_hot) | trips, seeds 1 and 2, CI waveforms measured again | schematic |
-| dumped trip against bisected trip | 1.8 and 2.9 steps (tt), 21 and 17 (slow_cold), 2.4 and 4.0 (fast_hot) | trips, seeds 1 and 2, CI waveforms measured again | schematic |
+| calibrated DNL | 0.39 and 0.76 LSB (tt), 0.45 and 0.75 LSB (slow_cold), 0.51 and 0.47 LSB (fast_hot) | trips, seeds 1 and 2, CI | schematic |
+| dumped trip against bisected trip | 1.67 steps (tt, seed 2; seed 1 not measured), 1.76 and 1.82 (slow_cold), 2.00 and 1.24 (fast_hot) | trips, seeds 1 and 2, CI | schematic |
 | decision time at 5 mV, comparator 0 (bottom tap), worse sign | 0.49 to 1.03 ns | decide, every corner at -40 and 85 C, CI | schematic |
 | decision time at 5 mV, comparator 63 (top tap), worse sign | 0.30 to 0.55 ns | decide, every corner at -40 and 85 C, CI | schematic |
 | decision time at 5 mV, comparator 0, extracted array | 1.18 and 1.35 ns (tt, 85 and -40 C), 0.90 and 0.96 ns (fast_hot, 85 and -40 C), 1.62 ns (slow_cold, 85 C); wrong side 5 mV below the trip at slow_cold and -40 C | decide in the array's configuration, 2026-12-23 | extracted |
@@ -108,7 +108,7 @@ miss the specification are listed in signoff/pending.
 | sampler f3dB through 50 ohm | 0.41 GHz (tt), 0.38 GHz (slow_cold), 0.45 GHz (fast_hot) | sampler_bw | schematic |
 | switch gates off to comparator tails on | 204 ps (tt), 257 ps (slow_cold), 165 ps (fast_hot) | sampler_timing | schematic |
 | VIN and VDAC held levels, difference | 0.65 mV (tt), 0.89 mV (slow_cold), 0.86 mV (fast_hot) | sampler_timing | schematic |
-| 250 MS/s at slow_cold, seed 2 | no missing code, narrowest code 7.5 mV, CAL_FLAG high, 1.13 mW | full250 (`make full250`), 2026-12-23 | schematic |
+| 250 MS/s at slow_cold, seed 2 | no missing code, narrowest code 7.5 mV, CAL_FLAG high, 1.13 mW | full250 (`make full250`), 2026-12-23, with the earlier 200 ps time step | schematic |
 | CPU time a strobed cycle, slow_cold | 7.83 s | cost (`make cost`), 2026-12-23 | schematic |
 
 The block benches at the crossings of supply, process and passives are given in the

@@ -96,6 +96,20 @@ slow_cold took 12 s of CPU, against 7.8 s for a strobed cycle of the cost bench,
 the input moves by tens of millivolts at every CLK fall. The trips run is twice the 45-minute
 budget, and it sets the length of CI.
 
+With the 50 ps step limit, the trips runs of the CI run of commit 0942342 (six side by
+side with the full bench and the array's configuration on eight cores) took the CPU time
+in the table below, about 40% more than before, and the whole trips part of that run took
+about 140 minutes of wall time.
+
+| corner    | seed | transient CPU s |
+|-----------|------|-----------------|
+| tt        | 1    | 7,982           |
+| tt        | 2    | 8,022           |
+| slow_cold | 1    | 8,409           |
+| slow_cold | 2    | 8,449           |
+| fast_hot  | 1    | 8,107           |
+| fast_hot  | 2    | 8,044           |
+
 ## 3 CI
 
 `.ci/run` on a clean clone of commit c267c4f with an empty HOME took 98 minutes on 8
