@@ -134,6 +134,13 @@ the whole circuit the other seven.
 The landing check ran `.ci/run` on commit 88d264f, with that core split, in 6,332 s
 (106 minutes) and passed. Its log was not kept, so the time of each part is not known.
 
+`.ci/run` on a clean clone of commit 0942342 (the 50 ps step limit) with an empty HOME took
+154 minutes on 2026-12-23. It ended in SIGNOFF FAIL only because the pending row of the
+calibrated DNL had nothing left to hold (the DNL was met at every corner), and the row was
+removed after it. The venrank spec part took 8,493 s (142 minutes) and its faults 759 s,
+and the array's configuration ran beside them. The trips runs set the length of CI, at
+2.5 times the budget of 60 minutes.
+
 ## 4 Accuracy of the truncation tolerance
 
 The `full` bench was run at tt without mismatch on the same netlists (the tree before the
