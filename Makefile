@@ -12,7 +12,7 @@ VVP     := build/rtl/venrank_cosim.vvp
 GDS     := build/layout/venrank_array.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-plot full full250 trips cost crossings test check clean
+.PHONY: all rtl layout layout-plot full full250 trips cost crossings model test check clean
 
 # whole circuit at typical
 all: full
@@ -52,6 +52,12 @@ CROSSINGS := fast_hot_low_vdd,fast_rc_high,slow_rc_low
 crossings:
 	$(SIGNOFF) sim benches/crossings.toml ladder switch_ron dac_lag sampler_bw sampler_timing strobe decide \
 		--corner $(CROSSINGS) --out build/work/crossings -j $(JOBS)
+
+# 500 instances of the real-number model, on two cores
+MODEL_CASE ?= tests/cases/model_placeholder.json
+MODEL_JOBS ?= 2
+model:
+	$(PYTHON) -m meas.model_bench $(MODEL_CASE) --jobs $(MODEL_JOBS) --out build/model
 
 # what CI runs
 test: rtl

@@ -79,6 +79,7 @@ run what CI does not.
 | `make full250` | the whole circuit at 250 MS/s at slow_cold |
 | `make cost` | 20 strobed whole-circuit cycles at slow_cold, printing the CPU seconds a cycle |
 | `make crossings` | the block benches at the crossings of supply, process and passives |
+| `make model` | 500 instances of the real-number model on two cores, printing the ENOB and DNL yields (`MODEL_CASE` picks the parameter file) |
 | `make layout-plot` | the layout picture in `doc/` |
 
 The project needs these tools on the machine, which CI does not build:
@@ -99,6 +100,7 @@ prints. While they stand, `signoff run` ends in SIGNOFF OPEN rather than SIGNOFF
 |---|---|
 | `spice/` | one block a file, hand-written subcircuits with the reason for each size |
 | `rtl/` | calibration engine and counting encoder, SystemVerilog |
+| `model/` | real-number model of the macro around the engine, and its statistical testbench |
 | `benches/` | ngspice decks, the trips bench's search control loop, and the configurations of the benches outside CI |
 | `meas/` | Python measurements that the benches run after ngspice |
 | `layout/` | the klayout.db script that draws the comparator array, and its picture |
