@@ -17,8 +17,8 @@ rrefhi refhi_s refhi 5
 vreflo reflo_s 0 {vreflo}
 rreflo reflo_s reflo 5
 
-* clock, rising at half periods
-vclk   clk_s 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
+* clock, rising at half periods, smooth as in the trips bench
+bclk   clk_s 0 v = {vdd}*0.5*(1 + tanh(35*sin(2*pi*(time/period - 0.5))))
 rclk   clk_s clk 50
 
 * calibration starts at the fourth rise, so every cycle strobes all 64

@@ -9,7 +9,22 @@ venrank trips bench: bisected trips, TEST dump, calibrated transition levels and
 .param period   = 5n
 .param edge     = 50p
 .param release  = {81.25*period}
-.param test_off = {release + 250*period}
+
+* fast clock through the dump
+* With STB low nothing analog switches in the dump, and the engine's RTL has no
+* timing, so the clock runs at 0.8 ns from CLK phase 180.25 to 612.25. That lies
+* inside the dump for any calibration time up to 96 cycles. The 50 ps step limit
+* gives a 5 ns dump cycle about 100 time points, two thirds of a strobed one.
+* The period changes where the clock is low, and the edges stay near 50 ps.
+* SDO settles 260 ps after the rise, well before the fall where it is read.
+.param fast_period = 0.8n
+.param fast_from   = 180.25
+.param fast_to     = 612.25
+.param fast_start  = {fast_from*period}
+.param fast_stop   = {fast_start + (fast_to - fast_from)*fast_period}
+.func phase(t) {t/period + (1/fast_period - 1/period)*min(max(t - fast_start, 0), fast_stop - fast_start)}
+.func sharpness(t) {t > fast_start && t < fast_stop ? 5 : 35}
+.param test_off = {fast_start + (release/period + 250 - fast_from)*fast_period}
 
 * supplies and references, the references as from a buffer
 vvdd   vdd     0 {vdd}
@@ -18,8 +33,10 @@ rrefhi refhi_s refhi 5
 vreflo reflo_s 0 {vreflo}
 rreflo reflo_s reflo 5
 
-* clock, rising at half periods
-vclk   clk_s 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
+* clock, rising at half phases
+* A smooth clock sets no breakpoints, each of which costs the simulator a run of
+* short steps.
+bclk   clk_s 0 v = {vdd}*0.5*(1 + tanh(sharpness(time)*sin(2*pi*(phase(time) - 0.5))))
 rclk   clk_s clk 50
 
 * TEST is latched at reset release and may fall at any point of the dump, so
@@ -43,15 +60,15 @@ xdut vin refhi reflo clk rst_n test dout0 dout1 dout2 dout3 cal_done cal_flag sd
 * searches run here. The transient pauses at every CLK fall, where Q of the
 * last strobe and DOUT of the strobe three rises earlier are valid, reads them
 * and sets the next input. Probes p = 0 to 7 (comparator 9p) are bisected in
-* reset over 100 mV either side of their tap, nine rounds. After the dump the
+* reset over 64 mV either side of their tap, eight rounds. After the dump the
 * 15 transition levels are bisected on DOUT over 60 mV either side of V_k,
-* nine rounds, and a 2.5 mV ramp follows. Every test is logged to tests.txt
+* eight rounds, and a 2.5 mV ramp follows. Every test is logged to tests.txt
 * as the time its input was set, its phase (1 probe, 5 level, 6 ramp), its
 * index and its level.
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd clk xdut.clkc xdut.vs rst_n sdo sdo_en refhi reflo dout0 dout1 dout2 dout3 xdut.q0 xdut.q9 xdut.q18 xdut.q27 xdut.q36 xdut.q45 xdut.q54 xdut.q63
+save vdd clk clk_s xdut.clkc xdut.vs rst_n sdo sdo_en refhi reflo dout0 dout1 dout2 dout3 xdut.q0 xdut.q9 xdut.q18 xdut.q27 xdut.q36 xdut.q45 xdut.q54 xdut.q63
 shell rm -f tests.txt
 
 * A let ahead of the first analysis crashes ngspice in its HSPICE compatibility
@@ -59,15 +76,25 @@ shell rm -f tests.txt
 * just before the first CLK fall. With a print step of 20 ps ngspice passes over
 * some pauses, so the step is 50 ps and every pause is checked. Time steps
 * longer than 50 ps through a decision can turn the outcome of a comparator
-* near its trip, so 50 ps is also the longest step.
+* near its trip, so 50 ps is also the longest step. The stop time is the
+* last CLK fall below, and the run ends earlier, once the ramp is read.
 stop when time = 4n
-tran 50p 4575n 0 50p
+tran 50p 2850n 0 50p
 
+* CLK schedule, as the clock source's parameters
 let cycle        = 5e-9
+let fast_cycle   = 0.8e-9
+let fast_from    = 180.25
+let fast_to      = 612.25
+let fast_start   = fast_from*cycle
+let fast_stop    = fast_start + (fast_to - fast_from)*fast_cycle
+let first_fast   = floor(fast_from) + 1
+let last_fast    = floor(fast_to)
 let falls        = 915
+
 let probe_first  = 7
-let probe_tests  = 72
-let level_tests  = 135
+let probe_tests  = 64
+let level_tests  = 120
 let ramp_tests   = 135
 let latency      = 4
 
@@ -75,8 +102,8 @@ let plo = vector(8)
 let phi = vector(8)
 let p = 0
 while p lt 8
-  let plo[p] = 0.640 + 0.045*p
-  let phi[p] = 0.840 + 0.045*p
+  let plo[p] = 0.676 + 0.045*p
+  let phi[p] = 0.804 + 0.045*p
   let p = p + 1
 end
 let llo = vector(15)
@@ -90,10 +117,18 @@ while c lt 15
 end
 let qs = vector(8)
 
-* pauses
+* pauses at every CLK fall
+let fall_at = vector(falls)
 let k = 1
 while k lt falls
-  let pause = k*cycle
+  let fall_at[k] = k*cycle
+  if k gt fast_from
+    let fall_at[k] = fast_start + (k - fast_from)*fast_cycle
+  end
+  if k gt fast_to
+    let fall_at[k] = fast_stop + (k - fast_to)*cycle
+  end
+  let pause = fall_at[k]
   stop when time = $&pause
   let k = k + 1
 end
@@ -102,6 +137,7 @@ let target     = 0.9
 let probe_set  = -1
 let dump_seen  = 0
 let level_first = 0
+let last_fall  = 0
 
 resume
 
@@ -110,8 +146,14 @@ while k lt falls
   let last = length(time) - 1
   let half = 0.5*v(vdd)[last]
   let now = time[last]
-  if abs(now - k*cycle) gt 1e-12
+  let fall_now = fall_at[k]
+  if abs(now - fall_now) gt 1e-12
     echo "error: the pause at CLK fall $&k was passed over"
+    quit 1
+  end
+  let clock_off = abs(v(clk_s)[last] - half)
+  if clock_off gt 0.01*half
+    echo "error: the clock source does not fall at CLK fall $&k of the pause schedule"
     quit 1
   end
   let level = target
@@ -160,6 +202,16 @@ while k lt falls
     let level_first = k + 6
   end
 
+  * the fast clock must run inside the dump
+  if (k eq first_fast) & (sdo_high eq 0)
+    echo "error: SDO_EN was low at CLK fall $&k, where the fast dump clock starts"
+    quit 1
+  end
+  if (k eq last_fast) & (sdo_high eq 0)
+    echo "error: SDO_EN was low at CLK fall $&k, where the fast dump clock ends"
+    quit 1
+  end
+
   if level_first gt 0
     * level result of the test set latency falls ago
     let r = k - latency - level_first
@@ -188,6 +240,12 @@ while k lt falls
       let test_phase = 6
       let test_index = j
     end
+
+    * stop a cycle after the last ramp step's DOUT
+    if j ge ramp_tests + latency
+      let last_fall = k
+      break
+    end
   end
 
   if test_phase gt 0
@@ -206,7 +264,7 @@ if level_first eq 0
   echo "error: SDO_EN never rose and fell, so the dump did not end"
   quit 1
 end
-if level_first + level_tests + ramp_tests + latency ge falls
+if last_fall eq 0
   echo "error: the dump ended too late for the level searches and the ramp"
   quit 1
 end

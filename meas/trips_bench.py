@@ -16,9 +16,9 @@ PROBED = [0, 9, 18, 27, 36, 45, 54, 63]
 PROBE_PHASE = 1
 LEVEL_PHASE = 5
 RAMP_PHASE = 6
-TEST_COUNTS = {PROBE_PHASE: 72, LEVEL_PHASE: 135, RAMP_PHASE: 135}
+TEST_COUNTS = {PROBE_PHASE: 64, LEVEL_PHASE: 120, RAMP_PHASE: 135}
 DOUT_LATENCY = 4
-HOLD_READ_LEAD = 60e-12
+HOLD_READ_LEAD = 150e-12
 WIDEST_BRACKET = 1e-3
 NOMINAL = [4 * code for code in range(1, 16)]
 
@@ -51,6 +51,18 @@ def read_at(wave, name, instants, vdd):
     return at(wave["time"], wave[name], instants) > vdd / 2
 
 
+def clock_periods(rises):
+    """The CLK period of the strobed cycles, and the span of the fast dump clock (or None)."""
+    if len(rises) < 3:
+        raise MeasurementError("the run holds fewer than three CLK rises")
+    intervals = np.diff(rises)
+    short = np.flatnonzero(intervals < 0.5 * np.max(intervals))
+    period = float(np.median(np.delete(intervals, short)))
+    if not len(short):
+        return period, None
+    return period, (float(rises[short[0]]), float(rises[short[-1] + 1]))
+
+
 def held_levels(time, vs, strobe_at):
     """VS just before each strobe, ahead of the kick of the strobe's edge."""
     return at(time, vs, np.asarray(strobe_at, float) - HOLD_READ_LEAD)
@@ -74,16 +86,19 @@ def report(folder, vdd):
     time = wave["time"]
     rises = crossings(time, wave["v(clk)"], vdd / 2)
     falls = crossings(time, wave["v(clk)"], vdd / 2, rising=False)
-    period = float(np.median(np.diff(rises)))
+    period, fast = clock_periods(rises)
     strobes = crossings(time, wave["v(xdut.clkc)"], vdd / 2)
+    if fast is not None and np.any((strobes > fast[0]) & (strobes < fast[1])):
+        raise MeasurementError("the comparators were strobed while the clock ran fast")
 
     # each test is held at the first rise after its input was set, and strobed just after
     rise_at = rises[np.minimum(np.searchsorted(rises, set_at), len(rises) - 1)]
     strobe_at = strobes[np.minimum(np.searchsorted(strobes, rise_at), len(strobes) - 1)]
     if np.any(rise_at <= set_at) or np.any(strobe_at <= rise_at) or np.any(strobe_at > rise_at + period / 2):
         raise MeasurementError("a test has no CLK rise and strobe in the cycle after its input was set")
-    # The strobe's edge kicks VS by millivolts within tens of picoseconds of
-    # CLKC's mid-supply crossing, so the held level is read just before it.
+    # The strobe drivers kick VS by millivolts from about 90 ps before CLKC's
+    # mid-supply crossing, so the held level is read 150 ps before it, where
+    # the switch is open and VS is flat.
     held = held_levels(time, wave["v(xdut.vs)"], strobe_at)
 
     figures, notes = {}, []

@@ -289,7 +289,7 @@ def _test_log(tmp_path, rows):
 
 def _full_log():
     rows, time = [], 3.5e-8
-    for phase, count, period in ((1, 72, 8), (5, 135, 15), (6, 135, 1000)):
+    for phase, count, period in ((1, 64, 8), (5, 120, 15), (6, 135, 1000)):
         for test in range(count):
             rows.append(f"{time:.6g} {phase} {test % period} 0.9")
             time += 5e-9
@@ -298,10 +298,10 @@ def _full_log():
 
 def test_test_log_known_answer(tmp_path):
     set_at, phase, index = trips_bench.read_tests(_test_log(tmp_path, _full_log()))
-    assert len(set_at) == 342
+    assert len(set_at) == 319
     assert set_at[0] == pytest.approx(3.5e-8)
-    assert phase[71] == 1 and phase[72] == 5 and phase[-1] == 6
-    assert index[9] == 1 and index[72 + 16] == 1 and index[-1] == 134
+    assert phase[63] == 1 and phase[64] == 5 and phase[-1] == 6
+    assert index[9] == 1 and index[64 + 16] == 1 and index[-1] == 134
 
 
 def test_test_log_reads_upper_case_exponents(tmp_path):
@@ -323,6 +323,23 @@ def test_test_log_refuses_damage(tmp_path, damage):
         rows[10], rows[11] = rows[11], rows[10]
     with pytest.raises(MeasurementError):
         trips_bench.read_tests(_test_log(tmp_path, rows))
+
+
+def test_clock_periods_steady_clock():
+    period, fast = trips_bench.clock_periods(np.arange(10) * 5e-9 + 2.5e-9)
+    assert period == pytest.approx(5e-9) and fast is None
+
+
+def test_clock_periods_fast_dump_span():
+    rises = np.concatenate([np.arange(5) * 5e-9, 2.2e-8 + np.arange(6) * 1e-9, 3.2e-8 + np.arange(4) * 5e-9]) + 2.5e-9
+    period, fast = trips_bench.clock_periods(rises)
+    assert period == pytest.approx(5e-9)
+    assert fast == pytest.approx((2.25e-8, 2.95e-8))
+
+
+def test_clock_periods_too_few_rises():
+    with pytest.raises(MeasurementError):
+        trips_bench.clock_periods(np.array([1e-9, 2e-9]))
 
 
 def test_test_log_missing_file(tmp_path):

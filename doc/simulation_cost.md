@@ -110,6 +110,49 @@ about 140 minutes of wall time.
 | fast_hot  | 1    | 8,107           |
 | fast_hot  | 2    | 8,044           |
 
+### Where a trips run's time goes
+
+With the 50 ps limit the CI runs above took about 8,400 CPU s, and copies of the cost deck
+show why. On 2026-12-23 copies of the cost deck at slow_cold were run for 10 cycles after
+the fourth, five to nine of them side by side on eight cores, with `rusage all`. A strobed
+cycle took 11.6 s, and a cycle with STB held low (the engine replaced by fixed sources, so
+nothing analog switches, as in the dump) still took 6.6 s, because the 50 ps limit sets at
+least 100 time points a 5 ns cycle and the idle circuit needs 2.7 Newton iterations a
+point at about 20 ms each. The 448 dump cycles therefore cost about 2,900 s, a third of the
+run, against the budget of a fifth of a strobed cycle each. The table below gives each
+attempt.
+
+| attempt (copies of the cost deck, slow_cold)                          | points a cycle | iterations a point | CPU s a cycle |
+|-----------------------------------------------------------------------|----------------|--------------------|---------------|
+| strobed, trapezoidal, 50 ps limit (as committed)                      | 147.4          | 4.12               | 11.61         |
+| strobed, 200 ps limit (decisions near a trip come out wrong)          | 98.9           | 4.77               | 8.88          |
+| strobed, smooth clock (tanh edges of about 50 ps, no breakpoints)      | 131.6          | 4.22               | 10.70         |
+| strobed, engine replaced by fixed sources                             | 145.6          | 4.06               | 10.52         |
+| strobed, gear, 200 ps limit                                           | 146.6          | 4.32               | 13.65         |
+| strobed, gear, 200 ps limit, smooth clock                             | 131.3          | 4.79               | 13.53         |
+| strobed, 200 ps limit and a step pacer (a 3 GHz sine on a capacitor, gated by CLKC) | 150.2 | 4.11            | 13.14         |
+| STB low, 50 ps limit                                                  | 112.6          | 2.65               | 6.62          |
+| STB low, 50 ps limit, smooth clock                                    | 100.9          | 2.74               | 5.67          |
+| STB low, gear, 200 ps limit                                           | 44.9           | 2.79               | 2.88          |
+| STB low, 50 ps limit, 1.25 ns clock period (a cycle of 1.25 ns)       | 38.0           | 3.03               | 2.33          |
+| STB low, 50 ps limit, 0.5 ns smooth clock (a cycle of 0.5 ns)         | 10.1           | 4.20               | 0.82          |
+
+The engine and its bridges cost little, since the circuit without them took as many
+iterations. Gear decides right at 200 ps (see the design failure note on long time steps)
+but is dearer a strobed cycle, and the pacer caused more rejected steps than it saved.
+The smooth clock saves a tenth of a strobed cycle, because a PULSE source's four
+breakpoints a cycle each start a run of short steps.
+
+So the trips bench now runs its clock at 0.8 ns through the dump, with smooth edges
+throughout. With STB low nothing analog switches, and the engine's RTL has no timing, so
+the clock period changes no dumped bit. The fast clock starts at CLK phase 180.25 and ends
+at 612.25, inside the dump for any calibration time up to 96 cycles, and the bench stops
+if SDO_EN is low at either end or if the measurement finds a strobe while the clock runs
+fast. The bisections were cut to eight rounds over 64 mV either side of the tap and 60 mV
+of V_k (0.5 and 0.47 mV), and the run ends once the ramp is read, which removes 37 strobed
+cycles. `make cost` with the smooth clock gave 10.76 s and 132.7 points a strobed cycle at
+slow_cold on 2026-12-23, with six other simulations on the machine.
+
 ## 3 CI
 
 `.ci/run` on a clean clone of commit c267c4f with an empty HOME took 98 minutes on 8
