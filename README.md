@@ -46,7 +46,7 @@ placeholder parameters only (`make model`), so no model figure is listed. "CI" i
 the run of `.ci/run` on a clean clone of commit 0942342 on 2026-12-23, the first with the
 whole-circuit time step limited to 50 ps, and the other runs are `signoff sim` runs of the
 bench named. The array's strobe drivers were enlarged after that run with the third layout
-pass, and the whole-circuit figures were not taken again with them. Every whole-circuit
+pass, and only the slow_cold trips figures were taken again with them. Every whole-circuit
 figure is taken on the array's schematic (see the limitations in the datasheet).
 
 | figure | value | run | source |
