@@ -153,6 +153,19 @@ of V_k (0.5 and 0.47 mV), and the run ends once the ramp is read, which removes 
 cycles. `make cost` with the smooth clock gave 10.76 s and 132.7 points a strobed cycle at
 slow_cold on 2026-12-23, with six other simulations on the machine.
 
+The trips bench with the fast dump clock (then 1 ns, with probe windows of 60 mV) ran at
+slow_cold with seeds 1 and 2 on 2026-12-23 (`signoff sim`, four to six other simulations
+on the machine). Each run took 92 minutes of wall time, against 142 in CI before, and the
+table below gives ngspice's accounting.
+
+| seed | time points | transient CPU s |
+|------|-------------|-----------------|
+| 1    | 70,822      | 5,502           |
+| 2    | 70,196      | 5,468           |
+
+A strobed cycle still costs about 10.5 s and a dump cycle about 1.7 s, so the run stays
+twice the 45-minute budget, and CI stays over its 60 minutes.
+
 ## 3 CI
 
 `.ci/run` on a clean clone of commit c267c4f with an empty HOME took 98 minutes on 8
