@@ -12,18 +12,20 @@ venrank trips bench: bisected trips, TEST dump, calibrated transition levels and
 
 * fast clock through the dump
 * With STB low nothing analog switches in the dump, and the engine's RTL has no
-* timing, so the clock runs at 0.8 ns from CLK phase 180.25 to 612.25. That lies
+* timing, so the clock runs at 1 ns from CLK phase 180.25 to 612.25. That lies
 * inside the dump for any calibration time up to 96 cycles. The 50 ps step limit
 * gives a 5 ns dump cycle about 100 time points, two thirds of a strobed one.
 * The period changes where the clock is low, and the edges stay near 50 ps.
 * SDO settles 260 ps after the rise, well before the fall where it is read.
-.param fast_period = 0.8n
+* Every pause falls on a whole nanosecond, because a run with pauses on a
+* 50 ps grid (a 0.8 ns dump clock) passed over one of them.
+.param fast_period = 1n
 .param fast_from   = 180.25
 .param fast_to     = 612.25
 .param fast_start  = {fast_from*period}
 .param fast_stop   = {fast_start + (fast_to - fast_from)*fast_period}
 .func phase(t) {t/period + (1/fast_period - 1/period)*min(max(t - fast_start, 0), fast_stop - fast_start)}
-.func sharpness(t) {t > fast_start && t < fast_stop ? 5 : 35}
+.func sharpness(t) {t > fast_start && t < fast_stop ? 7 : 35}
 .param test_off = {fast_start + (release/period + 250 - fast_from)*fast_period}
 
 * supplies and references, the references as from a buffer
@@ -83,7 +85,7 @@ tran 50p 2850n 0 50p
 
 * CLK schedule, as the clock source's parameters
 let cycle        = 5e-9
-let fast_cycle   = 0.8e-9
+let fast_cycle   = 1e-9
 let fast_from    = 180.25
 let fast_to      = 612.25
 let fast_start   = fast_from*cycle

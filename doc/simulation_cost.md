@@ -143,7 +143,7 @@ but is dearer a strobed cycle, and the pacer caused more rejected steps than it 
 The smooth clock saves a tenth of a strobed cycle, because a PULSE source's four
 breakpoints a cycle each start a run of short steps.
 
-So the trips bench now runs its clock at 0.8 ns through the dump, with smooth edges
+So the trips bench now runs its clock at 1 ns through the dump, with smooth edges
 throughout. With STB low nothing analog switches, and the engine's RTL has no timing, so
 the clock period changes no dumped bit. The fast clock starts at CLK phase 180.25 and ends
 at 612.25, inside the dump for any calibration time up to 96 cycles, and the bench stops
@@ -153,7 +153,7 @@ of V_k (0.5 and 0.47 mV), and the run ends once the ramp is read, which removes 
 cycles. `make cost` with the smooth clock gave 10.76 s and 132.7 points a strobed cycle at
 slow_cold on 2026-12-23, with six other simulations on the machine.
 
-The trips bench with the fast dump clock (then 1 ns, with probe windows of 60 mV) ran at
+The trips bench with the fast dump clock (with probe windows of 60 mV) ran at
 slow_cold with seeds 1 and 2 on 2026-12-23 (`signoff sim`, four to six other simulations
 on the machine). Each run took 92 minutes of wall time, against 142 in CI before, and the
 table below gives ngspice's accounting.

@@ -32,5 +32,5 @@ table below gives the result. The figures agree from 150 ps on.
 | 150 ps                   | 0 and 0       | 9.99 and 10.00     | 0.445 and 0.469 | 1.05 and 1.10 |
 | 200 ps                   | 0 and 0       | 10.01 and 10.00    | 0.444 and 0.468 | 1.06 and 1.11 |
 
-These runs used a 1 ns dump clock and probe windows of 60 mV either side of the tap. The
-committed bench uses 0.8 ns and 64 mV, so its figures differ in the probe searches.
+These runs used probe windows of 60 mV either side of the tap. The committed bench uses
+64 mV, so its figures differ in the probe searches.

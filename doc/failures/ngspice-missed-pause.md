@@ -25,3 +25,12 @@ step, and check after each pause that the last time point lies within 1 ps of th
 A missed pause stops the run with an error, so a misread bisection can never print a
 figure. The `trips` and `cost` benches also pause a transient run with a 20 ps print step
 and need the same check.
+
+## Later finding
+
+The trips bench with its dump clock at 0.8 ns, whose pauses fell on a 50 ps grid (for
+example 1,290.60 ns), stopped at CLK fall 621 of slow_cold seed 1 in the CI run of commit
+dc45a52 on 2026-12-23, because ngspice passed over that pause even with a 50 ps print
+step. The other five runs met all their pauses. With a 1 ns dump clock every pause of
+the trips bench falls on a whole nanosecond, as those of the 5 ns clock always did, and
+the two slow_cold runs of that version met every pause. The bench now uses 1 ns.
