@@ -197,6 +197,12 @@ removed after it. The venrank spec part took 8,493 s (142 minutes) and its fault
 and the array's configuration ran beside them. The trips runs set the length of CI, at
 2.5 times the budget of 60 minutes.
 
+`.ci/run` on a clean clone of commit dc45a52 (the dump clock at 0.8 ns) with an empty HOME
+was started on 2026-12-23 beside a ninth process and had not ended when this was written.
+Its array configuration ended SIGNOFF OPEN as before. Its trips run at slow_cold seed 1
+stopped at CLK fall 621 on a passed-over pause (see the design failure note on passed-over
+pauses), and after 71 minutes the other five runs stood at CLK falls 747 to 765 of about 900.
+
 ## 4 Accuracy of the truncation tolerance
 
 The `full` bench was run at tt without mismatch on the same netlists (the tree before the
@@ -210,10 +216,3 @@ moves by 5 mV (two ramp steps) and the other figures agree.
 | narrowest code, mV  | 12.5    | 17.5     |
 | calibration cycles  | 90      | 90       |
 | power, mW           | 0.817   | 0.816    |
-
-`.ci/run` on a clean clone of commit dc45a52 (the dump clock at 0.8 ns) with an empty HOME
-was started on 2026-12-23 beside a ninth process and had not ended when this was written.
-Its array configuration ended SIGNOFF OPEN as before. Its trips run at slow_cold seed 1
-stopped at CLK fall 621 on a passed-over pause (see the design failure note on passed-over
-pauses), and after 71 minutes the other five runs stood at CLK falls 747 to 765 of about 900.
-
