@@ -191,7 +191,9 @@ let energy_15_fj    = 0
 
 * pauses
 * ngspice passes over some pauses when the print step is 20 ps, so each pause
-* is checked against the time it was set for.
+* is checked against the time it was set for. With the 20 ps step limit it
+* also passed over a pause that fell on a CLK edge, so every pause is set
+* 10 ps ahead of the CLK fall that it stands for.
 let pauses = vector(2*steps + 5)
 let step = 0
 while step < steps
@@ -211,6 +213,7 @@ let k = k + 1
 let pauses[k] = 138n
 let k = k + 1
 let pauses[k] = 163.5n
+let pauses = pauses - 10p
 let count = 0
 while count < length(pauses)
   let pause = pauses[count]
@@ -223,7 +226,11 @@ let level = (lo[0] + hi[0])/2
 alter vlevel0 dc = level
 let level = (lo[1] + hi[1])/2
 alter vlevel63 dc = level
-tran 50p 176n
+
+* The step is limited to 20 ps, because with ff devices at -40 C longer steps
+* let a comparator 5 mV from its trip resolve the wrong way after the enlarged
+* strobe drivers, and moved its bisected trip by 30 mV.
+tran 50p 176n 0 20p
 
 * bisection
 let step = 0
