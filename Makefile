@@ -12,7 +12,7 @@ VVP     := build/rtl/venrank_cosim.vvp
 GDS     := build/layout/venrank_array.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-plot full full250 trips cost crossings model test check clean
+.PHONY: all rtl layout layout-plot full full250 trips cost crossings model synth-check test check clean
 
 # whole circuit at typical
 all: full
@@ -58,6 +58,10 @@ MODEL_CASE ?= tests/cases/model_placeholder.json
 MODEL_JOBS ?= 2
 model:
 	$(PYTHON) -m meas.model_bench $(MODEL_CASE) --jobs $(MODEL_JOBS) --out build/model
+
+# synthesis of the engine at ss, -40 C, 1.60 V, printing its setup slack
+synth-check:
+	$(PYTHON) flow/synth_check.py --out build/synth
 
 # what CI runs
 test: rtl

@@ -16,6 +16,7 @@ module logic_tb;
     localparam int NEVER       = 127;
     localparam int TAP0_UV     = 700_000;
     localparam int STEP_UV     = 5_000;
+    localparam int SPARE_UV    = 15_000;
     localparam int CAL_LIMIT   = 96;
     localparam int DUMP_BITS   = 448;
     localparam int TIMEOUT     = 1000;
@@ -169,6 +170,7 @@ module logic_tb;
     int expect_empty;
     int expect_kept_count;
 
+    // twice the distance of trip code n from V_k, in DAC steps
     function automatic int distance(input int n, input int k);
         int twice;
         twice = 2 * n - 1 - 2 * (8 + 4 * k);
@@ -202,12 +204,13 @@ module logic_tb;
             end
         end
 
-        // spares, lowest code first
+        // spares within SPARE_UV of V_k, lowest code first
         for (int k = 1; k <= CODES; k++)
             if (expect_kept[k] < 0) begin
                 best = -1;
                 for (int c = 0; c < COMPARATORS; c++)
-                    if (!used[c] && expect_trip[c] >= 1 && expect_trip[c] <= DAC_MAX)
+                    if (!used[c] && expect_trip[c] >= 1 && expect_trip[c] <= DAC_MAX
+                        && distance(expect_trip[c], k) * STEP_UV <= 2 * SPARE_UV)
                         if (best < 0 || distance(expect_trip[c], k) < distance(expect_trip[best], k))
                             best = c;
                 expect_kept[k] = best;
@@ -436,7 +439,6 @@ module logic_tb;
     int                   dump_length;
     logic [COMPARATORS-1:0] enables;
     int                   reset_points [8] = '{1, 2, 4, 25, 80, 84, 89, 95};
-    int                   drained [7]      = '{7, 6, 5, 3, 2, 1, 0};
 
     initial begin
         zero_offsets();
@@ -492,7 +494,7 @@ module logic_tb;
         if (popcount(en) != 15) fail("not 15 comparators kept");
         end_case();
 
-        // W_8 empty, nearest spare at code 45 beside W_9
+        // W_8 empty, unused trips at 44 and 45 only, 17.5 and 22.5 mV above V_8
         zero_offsets();
         for (int c = 31; c <= 34; c++) plant_never(c);
         plant_never(35);
@@ -500,10 +502,35 @@ module logic_tb;
         plant_never(27);
         plant(29, 0);
         plant_never(30);
-        normal_case("W_8 empty, spares at 44 and 45", 1'b1);
-        if (expect_kept[8] != 37 || en[37] !== 1'b1) fail("comparator 37 not kept for code 8");
-        if (popcount(en) != 15) fail("not 15 comparators kept");
+        normal_case("W_8 empty, spares at 44 and 45 beyond 15 mV", 1'b1);
+        if (expect_kept[8] != -1) fail("reference keeps a comparator for code 8");
+        if (en[36] !== 1'b1 || en[37] !== 1'b0) fail("comparator 37 kept beyond 15 mV");
+        if (popcount(en) != 14) fail("not 14 comparators kept");
         if (cal_flag !== 1'b1) fail("CAL_FLAG low with W_8 empty");
+        end_case();
+
+        // W_8 empty, nearest unused trip 12.5 mV below V_8
+        zero_offsets();
+        for (int c = 31; c <= 34; c++) plant_never(c);
+        plant_never(35);
+        normal_case("W_8 empty, spare 12.5 mV below", 1'b1, 1);
+        if (expect_kept[8] != 30 || en[30] !== 1'b1) fail("comparator 30 not kept for code 8");
+        if (popcount(en) != 15) fail("not 15 comparators kept");
+        end_case();
+
+        // W_8 empty, nearest unused trip 17.5 mV below V_8
+        zero_offsets();
+        for (int c = 30; c <= 35; c++) plant_never(c);
+        normal_case("W_8 empty, nearest spare 17.5 mV below", 1'b1, 1);
+        if (expect_kept[8] != -1 || en[29] !== 1'b0) fail("comparator 29 kept beyond 15 mV");
+        if (popcount(en) != 14) fail("not 14 comparators kept");
+        end_case();
+
+        // W_8 empty, nearest unused trip 12.5 mV above V_8
+        zero_offsets();
+        for (int c = 30; c <= 34; c++) plant_never(c);
+        normal_case("W_8 empty, spare 12.5 mV above", 1'b1, 1);
+        if (expect_kept[8] != 35 || en[35] !== 1'b1) fail("comparator 35 not kept for code 8");
         end_case();
 
         // three empty windows
@@ -543,8 +570,8 @@ module logic_tb;
         for (int c = 25; c <= 41; c++)
             if (c != 28 && c != 36 && c != 40) plant_never(c);
         normal_case("W_8 empty, nearest spares on ring 10", 1'b1, 1);
-        if (expect_kept[8] != 23 || en[23] !== 1'b1) fail("comparator 23 not kept for code 8");
-        if (popcount(en) != 15) fail("not 15 comparators kept");
+        if (expect_kept[8] != -1 || en[23] !== 1'b0) fail("comparator 23 kept beyond 15 mV");
+        if (popcount(en) != 14) fail("not 14 comparators kept");
         end_case();
 
         // W_8 empty, a tie on ring 3 won by the bucket above
@@ -562,22 +589,19 @@ module logic_tb;
             else if (c < 8)                       plant(c, c);
             else                                  plant_never(c);
         normal_case("W_9 to W_15 empty, spares at 1 to 7", 1'b1, 7);
-        foreach (drained[i])
-            if (expect_kept[9 + i] != drained[i] || en[drained[i]] !== 1'b1)
-                fail($sformatf("code %0d not on comparator %0d", 9 + i, drained[i]));
+        if (en !== 64'h0000_0001_1111_1110) fail("a comparator beyond 15 mV kept");
         end_case();
 
         // every window empty, every trip on the top code
         for (int c = 0; c < COMPARATORS; c++) plant(c, DAC_MAX);
         normal_case("every window empty, all trips at 80", 1'b1, 15);
-        for (int k = 1; k <= CODES; k++)
-            if (expect_kept[k] != k - 1) fail($sformatf("code %0d not on comparator %0d", k, k - 1));
+        if (popcount(en) != 0) fail("a comparator beyond 15 mV kept");
         end_case();
 
         // every window empty, spares below and above the span
         for (int c = 0; c < COMPARATORS; c++) plant(c, c < 20 ? 1 + c % 10 : 71 + c % 10);
         normal_case("every window empty, spares at 1 to 10 and 71 to 80", 1'b1, 15);
-        if (popcount(en) != 15) fail("not 15 comparators kept");
+        if (en !== 64'h0000_0000_0010_0200) fail("codes 1 and 15 not on comparators 9 and 20 alone");
         end_case();
 
         // every window empty and no valid trip anywhere

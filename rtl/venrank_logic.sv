@@ -6,6 +6,7 @@ module venrank_logic #(
     parameter  int BITS        = 4,
     parameter  int PER_CODE    = 4,
     parameter  int MARGIN      = 2,     // DAC reach past each end of the span, LSB
+    parameter  int SPARE_REACH = 6,     // spare trip estimate to V_k, half DAC steps
     localparam int CODES       = 2**BITS - 1,
     localparam int COMPARATORS = 2**BITS * PER_CODE,
     localparam int MARGIN_TAPS = MARGIN * PER_CODE,
@@ -40,7 +41,8 @@ module venrank_logic #(
     localparam int FIRST_CODE = MARGIN_TAPS + PER_CODE - WIN_BELOW;
     localparam int LAST_CODE  = MARGIN_TAPS + PER_CODE * CODES + WIN_ABOVE;
     localparam int DIST_BITS  = $clog2(2 * PER_CODE + 1);
-    localparam int STACK      = CODES;
+    localparam int SPARE_LOW  = WIN_BELOW + 1;
+    localparam int SPARE_HIGH = WIN_ABOVE + 1;
     localparam int GROUPS     = 3;
     localparam int GROUP_SIZE = (CODES + GROUPS - 1) / GROUPS;
     localparam int PART_BITS  = $clog2(GROUP_SIZE + 1);
@@ -83,28 +85,8 @@ module venrank_logic #(
         return DIST_BITS'(twice < 0 ? -twice : twice);
     endfunction
 
-    // count (saturating at 3) and the two lowest set bits, by a balanced tree
-    function automatic logic [2*INDEX_BITS+1:0] lowest_two(input logic [COMPARATORS-1:0] bits);
-        logic [1:0]            count  [2**INDEX_BITS];
-        logic [INDEX_BITS-1:0] first  [2**INDEX_BITS];
-        logic [INDEX_BITS-1:0] second [2**INDEX_BITS];
-        for (int i = 0; i < 2**INDEX_BITS; i++) begin
-            count[i]  = i < COMPARATORS ? {1'b0, bits[i]} : 2'd0;
-            first[i]  = INDEX_BITS'(i);
-            second[i] = INDEX_BITS'(i);
-        end
-        for (int level = 0; level < INDEX_BITS; level++)
-            for (int i = 0; i < (2**INDEX_BITS >> (level + 1)); i++) begin
-                second[i] = count[2*i] >= 2'd2 ? second[2*i]
-                          : count[2*i] == 2'd1 ? first[2*i+1] : second[2*i+1];
-                first[i]  = count[2*i] != 2'd0 ? first[2*i] : first[2*i+1];
-                count[i]  = count[2*i] + count[2*i+1] > 3 ? 2'd3 : count[2*i] + count[2*i+1];
-            end
-        return {count[0], first[0], second[0]};
-    endfunction
-
-    function automatic logic [CODE_BITS-1:0] window_end(input logic [BITS-1:0] code);
-        return CODE_BITS'(MARGIN_TAPS + PER_CODE * int'(code) + WIN_ABOVE);
+    function automatic logic [CODE_BITS-1:0] threshold_tap(input logic [BITS-1:0] code);
+        return CODE_BITS'(MARGIN_TAPS + PER_CODE * int'(code));
     endfunction
 
     // =========================================================================
@@ -135,14 +117,25 @@ module venrank_logic #(
     logic [BITS-1:0]               closed_code;
     logic [COMPARATORS-1:0]        candidates;
 
-    logic [CODE_BITS-1:0]          next_bucket;
-    logic [CODE_BITS-1:0]          after_bucket;
-    logic [CODE_BITS-1:0]          window_ready;
-    logic [CODE_BITS-1:0]          stack [STACK];
+    logic                          kept_pending;
+    logic [BITS-1:0]               kept_code;
+    logic                          kept_found;
+    logic [INDEX_BITS-1:0]         kept_index;
+
+    logic                          spare_launch;
+    logic [BITS-1:0]               launch_code;
+    logic [CODE_BITS-1:0]          bucket_below;
+    logic [CODE_BITS-1:0]          bucket_above;
+    logic                          match_valid;
+    logic [BITS-1:0]               match_code;
+    logic [COMPARATORS-1:0]        match;
+    logic                          pick_valid;
+    logic [BITS-1:0]               spare_code;
+    logic                          spare_found;
+    logic [INDEX_BITS-1:0]         spare_index;
 
     logic [INDEX_BITS-1:0]         sel [1:CODES];
     logic [CODES:1]                assigned;
-    logic [CODES:1]                abandoned;
     logic [COMPARATORS-1:0]        used;
 
     logic [INDEX_BITS-1:0]         dump_comparator;
@@ -180,11 +173,8 @@ module venrank_logic #(
     logic                   equal;
     logic [COMPARATORS-1:0] best_next;
 
-    assign recording   = phase == CALIBRATE && !swept && count >= COUNT_BITS'(LAG);
     assign step_dac    = phase == CALIBRATE && count >= COUNT_BITS'(DWELL)
                          && count < COUNT_BITS'(DWELL + DAC_MAX);
-    assign in_window   = recording && result_code >= CODE_BITS'(FIRST_CODE)
-                         && result_code <= CODE_BITS'(LAST_CODE);
     assign closing     = in_window && window_offset == $bits(window_offset)'(PER_CODE - 1);
 
     always_comb
@@ -201,214 +191,24 @@ module venrank_logic #(
     // Spare search decode
     // =========================================================================
 
-    // Empty codes search outward from V_k together, one ring a step, while a
-    // frontier climbs through the settled trip codes (two a rise when it trails
-    // the sweep). A step offers the frontier bucket b to every searching code,
-    // lowest first, and its mirror 2D_k + 1 - b to the lowest code only, since
-    // any higher code's mirror lies in a range the lowest one has searched.
-    // Buckets passed with spares left are pushed on a stack, so a mirror can
-    // only meet its top. Two codes are served a rise and a step offering more
-    // is repeated. Once the frontier is past the top code, every spare left lies
-    // below every searching code and the stack is taken in order.
+    // A spare within SPARE_REACH of V_k trips in bucket D_k - SPARE_LOW or
+    // D_k + SPARE_HIGH, the top bucket of W_k-1 and the bottom bucket of W_k+1.
+    // No two codes share a bucket, so each empty code is served alone, in three
+    // rises after W_k+1 has closed (after W_k and its upper bucket for the top
+    // code), and the lower index wins since both buckets lie at one distance.
 
-    logic [CODES:1]         unresolved;
-    logic [CODES:1]         joined;
-    logic [CODES:1]         searching;
-    logic [CODES:1]         lower_bit;
-    logic [CODES:1]         upper_bit;
-    logic [1:0]             searchers;
     logic                   last_record;
-    logic                   draining;
-    logic                   step_next;
-    logic                   step_after;
-    logic [CODE_BITS-1:0]   later_value;
-    logic                   next_recorded;
-    logic                   later_recorded;
+    logic                   spare_busy;
 
-    logic [COMPARATORS-1:0] next_spares;
-    logic [COMPARATORS-1:0] later_spares;
-    logic [COMPARATORS-1:0] top_spares;
-    logic [1:0]             next_raw,    later_raw,    top_count;
-    logic [1:0]             next_count,  later_count;
-    logic [INDEX_BITS-1:0]  next_first,  later_first,  top_first;
-    logic [INDEX_BITS-1:0]  next_second, later_second, top_second;
-
-    logic [CODE_BITS:0]     mirror_sum;
-    logic [CODES:1]         meets_next;
-    logic [CODES:1]         meets_after;
-    logic                   meet_next;
-    logic                   meet_after;
-    logic                   ring_next;
-    logic                   ring_after;
-    logic                   top_next;
-    logic                   top_after;
-
-    logic [1:0]             list_count;
-    logic [INDEX_BITS-1:0]  list_first;
-    logic [INDEX_BITS-1:0]  list_second;
-    logic                   list_taken;
-    logic [1:0]             taken;
-    logic [1:0]             after_taken;
-
-    logic                   lower_found;
-    logic [INDEX_BITS-1:0]  lower_pick;
-    logic                   upper_found;
-    logic [INDEX_BITS-1:0]  upper_pick;
-    logic [CODES:1]         give_up;
-    logic [CODES:1]         resolved;
-    logic [CODES:1]         left_over;
-
-    logic                   next_left;
-    logic                   after_left;
-    logic                   pass_next;
-    logic                   pass_after;
-    logic [1:0]             passed;
-    logic [1:0]             pops;
-    logic [CODE_BITS-1:0]   stack_next [STACK];
-
-    logic                   pick_found;
-    logic [INDEX_BITS-1:0]  pick_index;
-
-    // codes taking part, the lowest two of them
-    always_comb
-        for (int k = 1; k <= CODES; k++)
-            joined[k] = window_end(BITS'(k)) <= next_bucket;
-
-    assign unresolved = ~assigned & ~abandoned;
-    assign searching  = unresolved & joined;
-
-    always_comb begin
-        lower_bit = '0;
-        upper_bit = '0;
-        searchers = '0;
-        for (int k = 1; k <= CODES; k++)
-            if (searching[k]) begin
-                if (searchers == 2'd0) lower_bit[k] = 1'b1;
-                if (searchers == 2'd1) upper_bit[k] = 1'b1;
-                if (searchers != 2'd3) searchers = searchers + 1'b1;
-            end
+    initial begin
+        if (SPARE_LOW != (SPARE_REACH - 1) / 2 || SPARE_HIGH != (SPARE_REACH + 1) / 2)
+            $error("the spare search serves one bucket on each side of a window");
+        if (2 * SPARE_LOW + 1 != 2 * SPARE_HIGH - 1)
+            $error("the two spare buckets must lie at one distance from V_k");
     end
 
-    // buckets of this step
     assign last_record  = recording && result_code == CODE_BITS'(DAC_MAX);
-    assign draining     = phase == CALIBRATE && next_bucket > CODE_BITS'(DAC_MAX);
-    assign later_value  = draining ? stack[1] : after_bucket;
-
-    always_comb begin
-        logic [CODE_BITS-1:0] limit;
-        limit = swept ? CODE_BITS'(DAC_MAX) : recording ? result_code : '0;
-        if (window_ready < CODE_BITS'(LAST_CODE) && window_ready < limit)
-            limit = window_ready;
-        step_next  = phase == CALIBRATE && !draining && next_bucket <= limit;
-        step_after = step_next && after_bucket <= limit;
-    end
-
-    // A comparator tripping on this rise is matched on the recorded code, so
-    // the trip comparators do not wait for the sweep count.
-    assign next_recorded  = recording && result_code == next_bucket;
-    assign later_recorded = recording && result_code == later_value;
-
-    always_comb
-        for (int c = 0; c < COMPARATORS; c++) begin
-            next_spares[c]  = !used[c] && (fresh[c] ? next_recorded : trip[c] == next_bucket);
-            later_spares[c] = !used[c] && (fresh[c] ? later_recorded : trip[c] == later_value);
-            top_spares[c]   = !used[c] && trip[c] == stack[0];
-        end
-
-    assign {next_raw,  next_first,  next_second}  = lowest_two(next_spares);
-    assign {later_raw, later_first, later_second} = lowest_two(later_spares);
-    assign {top_count, top_first,   top_second}   = stack[0] != '0 ? lowest_two(top_spares) : '0;
-    assign next_count  = step_next ? next_raw : 2'd0;
-    assign later_count = step_after || (draining && stack[1] != '0) ? later_raw : 2'd0;
-
-    // The lowest code's ring meets the stack top when the two buckets sum
-    // to 2D_k + 1.
-    assign mirror_sum = stack[0] + next_bucket;
-
-    always_comb
-        for (int k = 1; k <= CODES; k++) begin
-            meets_next[k]  = mirror_sum == (CODE_BITS+1)'(2 * (MARGIN_TAPS + PER_CODE * k) + 1);
-            meets_after[k] = mirror_sum == (CODE_BITS+1)'(2 * (MARGIN_TAPS + PER_CODE * k));
-        end
-
-    assign meet_next  = step_next && top_count != 2'd0 && (meets_next & lower_bit) != '0;
-    assign meet_after = step_after && top_count != 2'd0 && (meets_after & lower_bit) != '0;
-    assign ring_next  = next_count != 2'd0 || meet_next;
-    assign ring_after = later_count != 2'd0 || meet_after;
-    assign top_next   = meet_next && (next_count == 2'd0 || top_first < next_first);
-    assign top_after  = meet_after && (later_count == 2'd0 || top_first < later_first);
-
-    // higher codes take the next bucket, then the one after, in index order
-    assign list_count  = next_count == 2'd0 ? later_count
-                       : next_count == 2'd1 && later_count == 2'd0 ? 2'd1
-                       : next_count == 2'd1 && later_count == 2'd1 ? 2'd2 : 2'd3;
-    assign list_first  = next_count != 2'd0 ? next_first : later_first;
-    assign list_second = next_count >= 2'd2 ? next_second
-                       : next_count == 2'd1 ? later_first : later_second;
-
-    always_comb begin
-        if (draining) begin
-            lower_found = lower_bit != '0 && top_count != 2'd0;
-            lower_pick  = top_first;
-            upper_found = upper_bit != '0 && (top_count >= 2'd2 || later_count != 2'd0);
-            upper_pick  = top_count >= 2'd2 ? top_second : later_first;
-            list_taken  = 1'b0;
-        end else begin
-            lower_found = lower_bit != '0 && (ring_next || ring_after);
-            lower_pick  = (ring_next ? top_next : top_after) ? top_first : list_first;
-            list_taken  = lower_found && !(ring_next ? top_next : top_after);
-            upper_found = upper_bit != '0 && (list_taken ? list_count >= 2'd2 : list_count != 2'd0);
-            upper_pick  = list_taken ? list_second : list_first;
-        end
-    end
-
-    // Once draining, an empty stack means no valid unused trip is left.
-    assign give_up   = !draining ? '0 : !lower_found ? searching : !upper_found ? upper_bit : '0;
-    assign resolved  = (lower_found ? lower_bit : '0) | (upper_found ? upper_bit : '0) | give_up;
-    assign left_over = unresolved & ~resolved;
-
-    // frontier and stack
-    assign taken         = 2'(list_taken) + 2'(upper_found);
-    assign after_taken   = taken > next_count ? taken - next_count : 2'd0;
-    assign next_left     = next_count > taken;
-    assign after_left    = later_count > after_taken;
-
-    // Spares left in a bucket mean both served codes found one, so only a
-    // third code can still want them.
-    assign pass_next     = step_next && (!next_left || searchers != 2'd3);
-    assign pass_after    = pass_next && step_after && (!after_left || searchers != 2'd3);
-    assign passed        = 2'(pass_next) + 2'(pass_after);
-
-    always_comb begin
-        if (draining)
-            pops = !lower_found || top_count > (upper_found && top_count >= 2'd2 ? 2'd2 : 2'd1) ? 2'd0
-                 : upper_found && top_count == 2'd1 && later_count == 2'd1 ? 2'd2 : 2'd1;
-        else
-            pops = lower_found && !list_taken && top_count == 2'd1 ? 2'd1 : 2'd0;
-    end
-
-    always_comb begin
-        logic [CODE_BITS-1:0] popped [STACK];
-        for (int i = 0; i < STACK; i++)
-            popped[i] = i + int'(pops) < STACK ? stack[i + int'(pops)] : '0;
-        for (int i = 0; i < STACK; i++) begin
-            stack_next[i] = popped[i];
-            if (pass_next && next_left)
-                stack_next[i] = i == 0 ? next_bucket : popped[i-1];
-            if (pass_after && after_left) begin
-                if (i == 0)
-                    stack_next[i] = after_bucket;
-                else if (!(pass_next && next_left))
-                    stack_next[i] = popped[i-1];
-                else if (i == 1)
-                    stack_next[i] = next_bucket;
-                else
-                    stack_next[i] = popped[i-2];
-            end
-        end
-    end
-
-    assign {pick_found, pick_index} = first_set(candidates);
+    assign spare_busy   = close_pending || kept_pending || spare_launch || match_valid || pick_valid;
 
     // =========================================================================
     // Sequencer
@@ -432,6 +232,8 @@ module venrank_logic #(
             window_offset   <= '0;
             best_distance   <= '0;
             best_valid      <= 1'b0;
+            recording       <= 1'b0;
+            in_window       <= 1'b0;
             close_pending   <= 1'b0;
             closed_code     <= '0;
             dump_comparator <= '0;
@@ -455,6 +257,17 @@ module venrank_logic #(
                     end
                     if (last_record)
                         swept <= 1'b1;
+
+                    // The recording and window flags are set one rise ahead,
+                    // so no compare of the sweep count sits before CLOSING.
+                    if (!swept && count == COUNT_BITS'(LAG - 1))
+                        recording <= 1'b1;
+                    else if (last_record)
+                        recording <= 1'b0;
+                    if (recording && result_code == CODE_BITS'(FIRST_CODE - 1))
+                        in_window <= 1'b1;
+                    else if (in_window && result_code == CODE_BITS'(LAST_CODE))
+                        in_window <= 1'b0;
                     if (step_dac) begin
                         if (self_sel[FINE-1]) begin
                             self_sel <= FINE'(1);
@@ -480,7 +293,7 @@ module venrank_logic #(
                     end
 
                     // finish once the last empty code is served
-                    if (swept && left_over == '0) begin
+                    if (swept && !spare_busy) begin
                         cal <= 1'b0;
                         if (test_mode) begin
                             phase           <= DUMP;
@@ -503,7 +316,7 @@ module venrank_logic #(
                         sdo    <= 1'b0;
                         phase  <= HOLD;
                     end else begin
-                        sdo <= trip[dump_comparator][dump_bit];
+                        sdo <= trip[0][dump_bit];
                         if (dump_bit == '0) begin
                             dump_bit <= $bits(dump_bit)'(CODE_BITS - 1);
                             if (dump_comparator == INDEX_BITS'(COMPARATORS - 1))
@@ -538,30 +351,26 @@ module venrank_logic #(
         if (!run) begin
             for (int k = 1; k <= CODES; k++)
                 sel[k] <= INDEX_BITS'(PER_CODE * k);
-            assigned  <= '1;
-            abandoned <= '0;
-            used      <= '0;
-            cal_flag  <= 1'b0;
+            assigned <= '1;
+            used     <= '0;
+            cal_flag <= 1'b0;
         end else if (phase == CALIBRATE) begin
 
             // window closed on the last rise
-            if (close_pending && pick_found) begin
-                sel[closed_code] <= pick_index;
-                used[pick_index] <= 1'b1;
-            end else if (close_pending) begin
-                assigned[closed_code] <= 1'b0;
+            if (kept_pending && kept_found) begin
+                sel[kept_code]   <= kept_index;
+                used[kept_index] <= 1'b1;
+            end else if (kept_pending) begin
+                assigned[kept_code] <= 1'b0;
                 cal_flag              <= 1'b1;
             end
 
-            // up to two spares a rise
-            for (int k = 1; k <= CODES; k++)
-                if (lower_found && lower_bit[k] || upper_found && upper_bit[k]) begin
-                    sel[k]      <= lower_bit[k] ? lower_pick : upper_pick;
-                    assigned[k] <= 1'b1;
-                end
-            if (lower_found) used[lower_pick] <= 1'b1;
-            if (upper_found) used[upper_pick] <= 1'b1;
-            abandoned <= abandoned | give_up;
+            // spare for an empty code
+            if (pick_valid && spare_found) begin
+                sel[spare_code]      <= spare_index;
+                assigned[spare_code] <= 1'b1;
+                used[spare_index]    <= 1'b1;
+            end
         end
     end
 
@@ -569,41 +378,80 @@ module venrank_logic #(
     // Spare search state
     // =========================================================================
 
+    // launch as W_k+1 closes, and for the top code as W_k is kept
     always_ff @(posedge clk or negedge run) begin
         if (!run) begin
-            next_bucket  <= CODE_BITS'(1);
-            after_bucket <= CODE_BITS'(2);
-            window_ready <= CODE_BITS'(FIRST_CODE - 1);
-            for (int i = 0; i < STACK; i++)
-                stack[i] <= '0;
-        end else if (phase == CALIBRATE) begin
-            next_bucket  <= next_bucket + CODE_BITS'(passed);
-            after_bucket <= after_bucket + CODE_BITS'(passed);
-            if (close_pending)
-                window_ready <= window_end(closed_code);
-            for (int i = 0; i < STACK; i++)
-                stack[i] <= stack_next[i];
+            kept_pending <= 1'b0;
+            spare_launch <= 1'b0;
+            match_valid  <= 1'b0;
+            pick_valid   <= 1'b0;
+        end else begin
+            kept_pending <= close_pending;
+            spare_launch <= close_pending && closed_code != BITS'(1)
+                            || kept_pending && kept_code == BITS'(CODES);
+            match_valid  <= spare_launch && !assigned[launch_code];
+            pick_valid   <= match_valid;
         end
     end
 
+    always_ff @(posedge clk)
+        if (close_pending) begin
+            kept_code                <= closed_code;
+            {kept_found, kept_index} <= first_set(candidates);
+        end
+
+    always_ff @(posedge clk) begin
+        logic [BITS-1:0] code;
+        code         = close_pending ? closed_code - 1'b1 : BITS'(CODES);
+        launch_code  <= code;
+        bucket_below <= threshold_tap(code) - CODE_BITS'(SPARE_LOW);
+        bucket_above <= threshold_tap(code) + CODE_BITS'(SPARE_HIGH);
+    end
+
+    // The pick of W_k+1 reaches USED on the rise that registers the match, so
+    // USED is applied one rise later.
+    always_ff @(posedge clk)
+        if (spare_launch) begin
+            match_code <= launch_code;
+            for (int c = 0; c < COMPARATORS; c++)
+                match[c] <= trip[c] == bucket_below || trip[c] == bucket_above;
+        end
+
+    always_ff @(posedge clk)
+        if (match_valid) begin
+            spare_code                 <= match_code;
+            {spare_found, spare_index} <= first_set(match & ~used);
+        end
+
     assign en = used | {COMPARATORS{!cal_done}};
 
-    // A disabled comparator takes no strobe and its latch keeps the last
-    // decision, so Q counts only where EN is high.
-    logic [COMPARATORS-1:0] q_enabled;
-    assign q_enabled = q & en;
 
     // =========================================================================
     // Calibration data
     // =========================================================================
 
     // Q is captured on the fall and re-registered on the rise with no logic
-    // between, so no fall-to-rise path needs a multicycle exception.
-    always_ff @(negedge clk)
-        if (cal) q_fall <= q_enabled;
+    // between, so no fall-to-rise path needs a multicycle exception. The
+    // capture flops are clock-gated by CAL, latched while CLK is high, so Q
+    // meets a plain flop 0.65 ns after it is valid at 200 MHz.
+    logic capture_open;
+    logic capture_clock;
+
+    always_latch
+        if (clk) capture_open = cal;
+
+    assign capture_clock = !clk && capture_open;
+
+    always_ff @(posedge capture_clock)
+        q_fall <= q;
 
     always_ff @(posedge clk)
-        if (cal) q_rise <= q_fall;
+        if (capture_open) q_rise <= q_fall;
+
+    // The dump shifts the trip codes down one comparator a word and reads
+    // trip[0] alone, so SDO needs no 64-way select.
+    logic dump_shift;
+    assign dump_shift = phase == DUMP && !dump_last && dump_bit == '0;
 
     always_ff @(posedge clk)
         for (int c = 0; c < COMPARATORS; c++)
@@ -611,6 +459,8 @@ module venrank_logic #(
                 trip[c] <= NEVER;
             else if (recording && fresh[c])
                 trip[c] <= result_code;
+            else if (dump_shift)
+                trip[c] <= c + 1 < COMPARATORS ? trip[(c + 1) % COMPARATORS] : NEVER;
 
     always_ff @(posedge clk)
         if (phase == IDLE || closing)
@@ -626,9 +476,11 @@ module venrank_logic #(
     // Counting encoder
     // =========================================================================
 
+    // A disabled comparator keeps its last decision, but an assigned code
+    // always points at an enabled one, so the select reads Q without EN.
     always_ff @(posedge clk)
         for (int k = 1; k <= CODES; k++)
-            hit[k] <= assigned[k] && q_enabled[sel[k]];
+            hit[k] <= assigned[k] && q[sel[k]];
 
     always_ff @(posedge clk)
         for (int g = 0; g < GROUPS; g++) begin
