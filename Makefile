@@ -12,7 +12,7 @@ VVP     := build/rtl/venrank_cosim.vvp
 GDS     := build/layout/venrank_array.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-plot full full250 trips cost crossings model synth-check test check clean
+.PHONY: all rtl layout layout-plot full full250 trips cost crossings model synth-check logic-compare test check clean
 
 # whole circuit at typical
 all: full
@@ -62,6 +62,21 @@ model:
 # synthesis of the engine at ss, -40 C, 1.60 V, printing its setup slack
 synth-check:
 	$(PYTHON) flow/synth_check.py --out build/synth
+
+# The engine against the unbounded engine and select wrapper of commit 9cd91a8,
+# taken from the history, over many random trip sets.
+BEFORE   := 9cd91a8
+COMPARE  := build/compare
+logic-compare:
+	mkdir -p $(COMPARE)
+	git show $(BEFORE):rtl/venrank_logic.sv | sed 's/module venrank_logic/module venrank_logic_unbounded/' > $(COMPARE)/venrank_logic_unbounded.sv
+	git show $(BEFORE):rtl/venrank_cosim.sv | sed -e 's/module venrank_cosim/module venrank_cosim_before/' \
+		-e 's/venrank_logic logic_core/venrank_logic_unbounded logic_core/' > $(COMPARE)/venrank_cosim_before.sv
+	iverilog -g2012 -o $(COMPARE)/compare.vvp benches/logic_compare_tb.sv rtl/venrank_logic.sv \
+		$(COMPARE)/venrank_logic_unbounded.sv $(COMPARE)/venrank_cosim_before.sv
+	vvp -n $(COMPARE)/compare.vvp +sets=$(SETS) +seed=1
+
+SETS ?= 3000
 
 # what CI runs
 test: rtl

@@ -29,17 +29,6 @@ module venrank_cosim (
     for (i = 0; i < 32; i++) begin : en_high      assign out_high[i]   = out[32 + i]; end
     for (i = 0; i < 28; i++) begin : status_bits  assign out_status[i] = out[64 + i]; end
 
-    // DAC select on the CLK fall
-    // A code change while the comparators decide kicks every tap by up to 45 mV
-    // through the decoder gates, so the code moves when the sampler starts to track.
-    logic [8:0] selc_rise, self_rise, selc_fall, self_fall;
-    always_ff @(negedge in[0]) begin
-        selc_fall <= selc_rise;
-        self_fall <= self_rise;
-    end
-    assign out[74:66] = selc_fall;
-    assign out[83:75] = self_fall;
-
     venrank_logic logic_core (
         .clk      (in[0]),
         .rst_n    (in[1]),
@@ -48,8 +37,8 @@ module venrank_cosim (
         .en       (out[63:0]),
         .cal      (out[64]),
         .stb      (out[65]),
-        .selc     (selc_rise),
-        .self_sel (self_rise),
+        .selc     (out[74:66]),
+        .self_sel (out[83:75]),
         .dout     (out[87:84]),
         .cal_done (out[88]),
         .cal_flag (out[89]),

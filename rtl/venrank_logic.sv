@@ -98,6 +98,8 @@ module venrank_logic #(
     logic [1:0]                    test_sync;
 
     phase_t                        phase;
+    logic [COARSE-1:0]             coarse;
+    logic [FINE-1:0]               fine;
     logic                          test_mode;
     logic [COUNT_BITS-1:0]         count;
     logic [CODE_BITS-1:0]          result_code;
@@ -226,8 +228,8 @@ module venrank_logic #(
             cal_done        <= 1'b0;
             sdo             <= 1'b0;
             sdo_en          <= 1'b0;
-            selc            <= COARSE'(1);
-            self_sel        <= FINE'(1);
+            coarse          <= COARSE'(1);
+            fine            <= FINE'(1);
             window_code     <= BITS'(1);
             window_offset   <= '0;
             best_distance   <= '0;
@@ -269,11 +271,11 @@ module venrank_logic #(
                     else if (in_window && result_code == CODE_BITS'(LAST_CODE))
                         in_window <= 1'b0;
                     if (step_dac) begin
-                        if (self_sel[FINE-1]) begin
-                            self_sel <= FINE'(1);
-                            selc     <= selc << 1;
+                        if (fine[FINE-1]) begin
+                            fine   <= FINE'(1);
+                            coarse <= coarse << 1;
                         end else begin
-                            self_sel <= self_sel << 1;
+                            fine <= fine << 1;
                         end
                     end
 
@@ -342,6 +344,22 @@ module venrank_logic #(
             endcase
         end
     end
+
+    // =========================================================================
+    // DAC select
+    // =========================================================================
+
+    // A code change while the comparators decide kicks every tap by up to
+    // 45 mV through the decoder gates, so the select moves on the CLK fall,
+    // as the sampler starts to track.
+    always_ff @(negedge clk or negedge run)
+        if (!run) begin
+            selc     <= COARSE'(1);
+            self_sel <= FINE'(1);
+        end else begin
+            selc     <= coarse;
+            self_sel <= fine;
+        end
 
     // =========================================================================
     // Selection
