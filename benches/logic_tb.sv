@@ -533,6 +533,17 @@ module logic_tb;
         if (expect_kept[8] != 35 || en[35] !== 1'b1) fail("comparator 35 not kept for code 8");
         end_case();
 
+        // W_8 empty, code 9 kept at 43 beside an unused trip at 43
+        zero_offsets();
+        for (int c = 30; c <= 34; c++) plant_never(c);
+        for (int c = 36; c <= 38; c++) plant_never(c);
+        plant(50, 43);
+        normal_case("W_8 empty, spare at 43 beside the comparator kept for code 9", 1'b1, 1);
+        if (expect_kept[9] != 35 || expect_kept[8] != 50) fail("reference not on comparators 35 and 50");
+        if (en[50] !== 1'b1 || en[35] !== 1'b1) fail("comparators 35 and 50 not both kept");
+        if (popcount(en) != 15) fail("not 15 comparators kept");
+        end_case();
+
         // three empty windows
         zero_offsets();
         for (int c = 11; c <= 14; c++) plant_never(c);
