@@ -64,7 +64,8 @@ synth-check:
 	$(PYTHON) flow/synth_check.py --out build/synth
 
 # The engine against the unbounded engine and select wrapper of commit 9cd91a8,
-# taken from the history, over many random trip sets.
+# taken from the history, over many random trip sets and beside the logic
+# testbench.
 BEFORE   := 9cd91a8
 COMPARE  := build/compare
 logic-compare:
@@ -75,6 +76,10 @@ logic-compare:
 	iverilog -g2012 -o $(COMPARE)/compare.vvp benches/logic_compare_tb.sv rtl/venrank_logic.sv \
 		$(COMPARE)/venrank_logic_unbounded.sv $(COMPARE)/venrank_cosim_before.sv
 	vvp -n $(COMPARE)/compare.vvp +sets=$(SETS) +seed=1
+	iverilog -g2012 -o $(COMPARE)/shadow.vvp benches/logic_tb.sv benches/logic_select_shadow.sv rtl/venrank_logic.sv \
+		$(COMPARE)/venrank_logic_unbounded.sv $(COMPARE)/venrank_cosim_before.sv
+	vvp -n $(COMPARE)/shadow.vvp | tail -7 | tee $(COMPARE)/shadow.log
+	! grep -q 'shadow FAILED' $(COMPARE)/shadow.log
 
 SETS ?= 3000
 

@@ -119,9 +119,11 @@ none, and the test or run that covers it.
      - The 15 mV limit on a spare leaves a code without a comparator when the nearest trip
        is 17.5 mV away, so DOUT never reaches 15.
      - serious
-     - The limit is removed. An empty window always takes the nearest unused comparator
-       with a valid trip code and still raises CAL_FLAG.
-     - Logic testbench case with no trip in W_8 and trips at codes 44 and 45.
+     - The limit was first removed. It was restored with the bounded spare search, as the
+       calibration engine section of the architecture requires, so this case again leaves
+       the code without a comparator and CAL_FLAG high.
+     - Logic testbench cases with spares 12.5 mV and 17.5 mV from V_8, and with no trip in
+       W_8 and trips at codes 44 and 45.
    * - N1
      - The trips bench read CLK through a bridge with a threshold band. A CLK fall with a
        time point inside the band reaches the controller as 1, X, 0, so the controller
@@ -154,7 +156,8 @@ none, and the test or run that covers it.
        (every trip at code 80) takes 96 cycles, and every testbench case is held to the
        limit.
      - Logic testbench: the eight-empty-window and ring-10 cases (90 cycles each), the
-       large-offset case, every trip at code 80 (96 cycles) and random trip sets.
+       large-offset case, every trip at code 80 (96 cycles) and random trip sets. The
+       bounded spare search later brought every case to 90 cycles.
    * - N5
      - Benches allowed 30 minutes a run while the plan's CPU budget gives 17 minutes for
        the trips run and over 30 for CI.
@@ -267,6 +270,6 @@ none, and the test or run that covers it.
      - Every trip at code 80 takes exactly 96 cycles, so a reset release inside the
        synchroniser's setup window could take one more.
      - minor
-     - Not fixed. The benches count CLK rises from the RST_N edge, and their flops have no
-       setup time, so none can show the extra cycle. It stands in the pending list.
-     - Logic testbench (96 cycles for every trip at code 80).
+     - Fixed by the bounded spare search, which ends every calibration at 90 cycles, so a
+       late synchroniser cycle gives 91.
+     - Logic testbench (90 cycles for every case, every trip at code 80 included).

@@ -62,9 +62,9 @@ write_verilog -noattr {netlist}
 """
 
 
-# The select and Q inputs meet the engine as the architecture's timing
-# section places them, and the asynchronous reset and TEST go through
-# synchronisers, so they are timed from the rise with no delay.
+# Q meets the engine in the window that the architecture's timing section
+# gives it. RST_N and TEST enter two-flop synchronisers only, so they are
+# not timed.
 def sta_script(lib, netlist, top):
     cells = Path(lib).parent.parent
     return f"""read_lef {cells}/techlef/sky130_fd_sc_hd__nom.tlef
@@ -77,14 +77,14 @@ set_timing_derate -late  {1 + DERATE}
 set_timing_derate -early {1 - DERATE}
 set_input_delay  -clock clk -max {Q_LATE_NS}  [get_ports q*]
 set_input_delay  -clock clk -min {Q_EARLY_NS} [get_ports q*]
-set_input_delay  -clock clk 0 [get_ports {{rst_n test}}]
+set_false_path   -from [get_ports {{rst_n test}}]
 set_output_delay -clock clk 0 [all_outputs]
 report_worst_slack -max -digits 3
 set_dont_use [get_lib_cells {{*lpflow* *probe* *dly*}}]
 set_max_fanout {MAX_FANOUT} [current_design]
 set_wire_rc -layer met2
 repair_design -buffer_gain 4.0
-report_checks -path_delay max -group_path_count 1 -fields {{fanout}} -digits 3
+report_checks -path_delay max -group_path_count 3 -fields {{fanout}} -digits 3
 report_worst_slack -max -digits 3
 report_checks -path_delay min -group_path_count 1 -digits 3
 report_worst_slack -min -digits 3

@@ -47,7 +47,7 @@ comparators' tails turn on 165 to 260 ps after both switch gates have turned off
 0.04 mV. Each comparator's set-reset latch holds its decision through the next precharge.
 The engine takes the 15 kept outputs on the next CLK rise, adds them in two stages and
 presents DOUT on the third rise after the sample. A disabled comparator takes no strobe and
-its latch keeps its last decision, so the engine masks Q with EN.
+its latch keeps its last decision, so the engine reads only enabled comparators.
 
 ### 3.2 Calibration
 
@@ -57,8 +57,11 @@ The engine then switches the sampler to the DAC, dwells three cycles on code 0 a
 DAC from 0.700 to 1.100 V, one 5 mV code a cycle, presenting each code on the CLK fall.
 Each comparator's first trip is recorded. For code k the candidate whose trip lies nearest
 V_k within half an LSB is kept. A code with no candidate raises CAL_FLAG and takes the
-nearest unused comparator with a valid trip code. Calibration ends about 90 cycles after
-reset release (96 at most), when the kept 15 are enabled and CAL_DONE rises.
+nearest unused comparator whose trip estimate lies within 15 mV of V_k. Such a spare can
+only trip at D_k - 2 or D_k + 3 (12.5 mV away), and the lower index wins. A code without
+one has no comparator, so DOUT stops one code short of 15. Calibration ends 90 cycles
+after reset release for every trip set of the logic testbench, when the kept comparators
+are enabled and CAL_DONE rises.
 
 DOUT is valid from the fourth CLK rise after CAL_DONE. The three codes before it come from
 samples still taken on the DAC path at its last code. VIN must stay within 0.64 to 1.16 V

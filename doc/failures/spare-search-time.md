@@ -17,3 +17,6 @@ Every empty code searches outward from V_k at the same time, one ring a step, as
 frontier climbs through trip codes whose windows have closed. Two codes are served a rise.
 The worst trip set found (every trip at code 80) takes 96 cycles. The larger search
 lengthens the engine's longest path, which the flow has yet to time.
+
+The 15 mV bound on a spare later made this search unnecessary (see the design failure note
+on the engine's setup slack).
