@@ -105,7 +105,9 @@ none, and the test or run that covers it.
      - Borrowing only from a neighbouring window leaves code 14 1.5 mV wide when W_15 is
        empty.
      - moderate
-     - After the sweep an empty window takes the nearest unused comparator from anywhere.
+     - An empty window first took the nearest unused comparator from anywhere. With the
+       15 mV bound it takes a trip 12.5 mV below or above V_k, the lower index on a tie,
+       so a spare below V_15 can still leave code 14 narrow. This case is open again.
      - Logic testbench cases with planted trip sets.
    * - S1
      - Trips captured on the CLK fall and used by rise-clocked logic had been granted a

@@ -195,9 +195,10 @@ module venrank_logic #(
 
     // A spare within SPARE_REACH of V_k trips in bucket D_k - SPARE_LOW or
     // D_k + SPARE_HIGH, the top bucket of W_k-1 and the bottom bucket of W_k+1.
-    // No two codes share a bucket, so each empty code is served alone, in three
-    // rises after W_k+1 has closed (after W_k and its upper bucket for the top
-    // code), and the lower index wins since both buckets lie at one distance.
+    // No two codes share a bucket, so each empty code is served alone by a
+    // three-stage pipeline that starts once W_k+1 has closed (once W_k has been
+    // kept, for the top code). Both buckets lie at one distance, so the lower
+    // index wins.
 
     logic                   last_record;
     logic                   spare_busy;
@@ -380,7 +381,7 @@ module venrank_logic #(
                 used[kept_index] <= 1'b1;
             end else if (kept_pending) begin
                 assigned[kept_code] <= 1'b0;
-                cal_flag              <= 1'b1;
+                cal_flag            <= 1'b1;
             end
 
             // spare for an empty code
@@ -442,7 +443,6 @@ module venrank_logic #(
         end
 
     assign en = used | {COMPARATORS{!cal_done}};
-
 
     // =========================================================================
     // Calibration data

@@ -83,6 +83,8 @@ run what CI does not.
 | `make crossings` | the block benches at the crossings of supply, process and passives |
 | `make model` | 500 instances of the real-number model on two cores, printing the ENOB and DNL yields (`MODEL_CASE` picks the parameter file) |
 | `make layout-plot` | the layout picture in `doc/` |
+| `make synth-check` | a synthesis of the engine at ss, -40 C and 1.60 V, printing its setup and hold slack at 200 MHz with an ideal clock and no wires |
+| `make logic-compare` | the engine against the unbounded engine and select wrapper of commit 9cd91a8 on random trip sets (`SETS`), and the select beside the logic testbench |
 
 The project needs these tools on the machine, which CI does not build:
 
