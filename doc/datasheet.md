@@ -100,8 +100,8 @@ miss the specification are listed in signoff/pending.
 | calibrated DNL | 0.39 and 0.76 LSB (tt), 0.45 and 0.75 LSB (slow_cold), 0.51 and 0.47 LSB (fast_hot) | trips, seeds 1 and 2, CI | schematic |
 | dumped trip against bisected trip | 1.67 steps (tt, seed 2; seed 1 not measured), 1.76 and 1.82 (slow_cold), 2.00 and 1.24 (fast_hot) | trips, seeds 1 and 2, CI | schematic |
 | trips figures at slow_cold with the dump on a 1 ns clock and the held level read 150 ps before the strobe | missing codes 0 and 0 (narrowest code 9.99 and 10.00 mV), calibrated DNL 0.445 and 0.469 LSB, dumped trip 1.05 and 1.10 steps, 90 calibration cycles | trips, slow_cold, seeds 1 and 2, `signoff sim` of 2026-12-23 with the enlarged strobe drivers, remeasured | schematic |
-| decision time at 5 mV, comparator 0 (bottom tap), worse sign | 0.49 to 1.03 ns | decide, every corner at -40 and 85 C, CI | schematic |
-| decision time at 5 mV, comparator 63 (top tap), worse sign | 0.30 to 0.55 ns | decide, every corner at -40 and 85 C, CI | schematic |
+| decision time at 5 mV, comparator 0 (bottom tap), worse sign | 0.48 to 1.03 ns | decide with the 20 ps step limit, every corner at -40 and 85 C, `signoff sim` runs of 2026-12-23 | schematic |
+| decision time at 5 mV, comparator 63 (top tap), worse sign | 0.29 to 0.55 ns | decide with the 20 ps step limit, every corner at -40 and 85 C, `signoff sim` runs of 2026-12-23 | schematic |
 | decision time at 5 mV, comparator 0, extracted array | 1.18 and 1.35 ns (tt, 85 and -40 C), 0.90 and 0.96 ns (fast_hot, 85 and -40 C), 1.62 ns (slow_cold, 85 C); wrong side 5 mV below the trip at slow_cold and -40 C | decide in the array's configuration, 2026-12-23 | extracted |
 | comparator array area | 916.8 um by 26.7 um, 24,442 um2 | venrank_array, signoff run --only drc,lvs,pex, 2026-12-23 | layout |
 | comparator offset sigma | 12.2 to 12.9 mV | cmp_offset, every corner, seeds 1 and 2 | schematic |

@@ -34,5 +34,5 @@ visible. At tt and -40 C the same limit moved trip63_mv from 1045.4 to 1049.4 mV
 The decide bench limits the step to 20 ps. With that limit the stop at the first pause
 (3 ns, on the CLK fall) was passed over at fast_hot and 85 C, so every pause now falls
 10 ps ahead of the CLK fall that it stands for, where no source sets a breakpoint. With
-both changes the bench gave figures at every corner and both temperatures (section 3 of
-the datasheet names the runs).
+both changes the bench gave figures at every corner and both temperatures (section 4 of
+the datasheet gives them and names the runs).
