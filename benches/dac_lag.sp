@@ -69,7 +69,9 @@ xarray vs
 * ==============================================================================
 * code sequence
 * ==============================================================================
-* Code 30 for 3 cycles, then one code a cycle up to 40. Each change comes
+* Code 30 for 3 cycles, then one code a cycle up to 40, across the boundary of
+* groups 3 and 4, where the fine select turns from running down to running up
+* and only the coarse select moves. Each change comes
 * sel_delay after a CLK rise with 60 ps edges, as from the calibration flops. The
 * default of 2.85 ns is the engine's select, which moves at the CLK fall; 0.35 ns
 * models flops on the rise.
@@ -83,15 +85,15 @@ vselc5 selc5 0 pwl(0 0)
 vselc6 selc6 0 pwl(0 0)
 vselc7 selc7 0 pwl(0 0)
 vselc8 selc8 0 pwl(0 0)
-vself0 self0 0 pwl(0 0 {42.5n+sel_delay} 0 {42.56n+sel_delay} {vdd} {47.5n+sel_delay} {vdd} {47.56n+sel_delay} 0)
-vself1 self1 0 pwl(0 0 {47.5n+sel_delay} 0 {47.56n+sel_delay} {vdd} {52.5n+sel_delay} {vdd} {52.56n+sel_delay} 0)
-vself2 self2 0 pwl(0 0 {52.5n+sel_delay} 0 {52.56n+sel_delay} {vdd} {57.5n+sel_delay} {vdd} {57.56n+sel_delay} 0)
-vself3 self3 0 pwl(0 {vdd} {17.5n+sel_delay} {vdd} {17.56n+sel_delay} 0 {57.5n+sel_delay} 0 {57.56n+sel_delay} {vdd} {62.5n+sel_delay} {vdd} {62.56n+sel_delay} 0)
+vself0 self0 0 pwl(0 0 {37.5n+sel_delay} 0 {37.56n+sel_delay} {vdd} {47.5n+sel_delay} {vdd} {47.56n+sel_delay} 0)
+vself1 self1 0 pwl(0 0 {32.5n+sel_delay} 0 {32.56n+sel_delay} {vdd} {37.5n+sel_delay} {vdd} {37.56n+sel_delay} 0 {47.5n+sel_delay} 0 {47.56n+sel_delay} {vdd} {52.5n+sel_delay} {vdd} {52.56n+sel_delay} 0)
+vself2 self2 0 pwl(0 0 {27.5n+sel_delay} 0 {27.56n+sel_delay} {vdd} {32.5n+sel_delay} {vdd} {32.56n+sel_delay} 0 {52.5n+sel_delay} 0 {52.56n+sel_delay} {vdd} {57.5n+sel_delay} {vdd} {57.56n+sel_delay} 0)
+vself3 self3 0 pwl(0 0 {22.5n+sel_delay} 0 {22.56n+sel_delay} {vdd} {27.5n+sel_delay} {vdd} {27.56n+sel_delay} 0 {57.5n+sel_delay} 0 {57.56n+sel_delay} {vdd} {62.5n+sel_delay} {vdd} {62.56n+sel_delay} 0)
 vself4 self4 0 pwl(0 0 {17.5n+sel_delay} 0 {17.56n+sel_delay} {vdd} {22.5n+sel_delay} {vdd} {22.56n+sel_delay} 0 {62.5n+sel_delay} 0 {62.56n+sel_delay} {vdd})
-vself5 self5 0 pwl(0 0 {22.5n+sel_delay} 0 {22.56n+sel_delay} {vdd} {27.5n+sel_delay} {vdd} {27.56n+sel_delay} 0)
-vself6 self6 0 pwl(0 0 {27.5n+sel_delay} 0 {27.56n+sel_delay} {vdd} {32.5n+sel_delay} {vdd} {32.56n+sel_delay} 0)
-vself7 self7 0 pwl(0 0 {32.5n+sel_delay} 0 {32.56n+sel_delay} {vdd} {37.5n+sel_delay} {vdd} {37.56n+sel_delay} 0)
-vself8 self8 0 pwl(0 0 {37.5n+sel_delay} 0 {37.56n+sel_delay} {vdd} {42.5n+sel_delay} {vdd} {42.56n+sel_delay} 0)
+vself5 self5 0 pwl(0 {vdd} {17.5n+sel_delay} {vdd} {17.56n+sel_delay} 0)
+vself6 self6 0 pwl(0 0)
+vself7 self7 0 pwl(0 0)
+vself8 self8 0 pwl(0 0)
 
 .control
 save v(vs) v(t30) v(t31) v(t32) v(t33) v(t34) v(t35) v(t36) v(t37) v(t38) v(t39) v(t40) v(t41)

@@ -123,9 +123,17 @@ module logic_compare_tb;
         return ones == 1 ? index : -1;
     endfunction
 
+    // odd groups take their taps in descending order of the fine select
+    function automatic int shown_code(input logic [8:0] coarse, input logic [8:0] fine);
+        int group;
+        group = onehot_index(coarse);
+        if (group < 0 || onehot_index(fine) < 0) return -1;
+        return 9 * group + (group % 2 ? 8 - onehot_index(fine) : onehot_index(fine));
+    endfunction
+
     always @(posedge clk) begin
         int code;
-        code = 9 * onehot_index(selc) + onehot_index(self_sel);
+        code = shown_code(selc, self_sel);
         for (int c = 0; c < COMPARATORS; c++)
             q[c] <= #1.0 code >= trip_code[c];
     end
@@ -134,9 +142,10 @@ module logic_compare_tb;
     // Select against the previous wrapper
     // =========================================================================
 
-    // The previous wrapper's select flops had no reset and followed a reset
-    // only at the next fall, so edges from an assertion of RST_N to the next
-    // fall are counted apart.
+    // The DAC codes that the selects stand for are compared, because the fine
+    // select now runs down in odd groups. The previous wrapper's select flops
+    // had no reset and followed a reset only at the next fall, so edges from an
+    // assertion of RST_N to the next fall are counted apart.
     int  select_edges       = 0;
     int  select_mismatches  = 0;
     int  select_reset_edges = 0;
@@ -149,7 +158,8 @@ module logic_compare_tb;
         if (!settled || !rst_n) select_reset_edges++;
         else begin
             select_edges++;
-            if (selc !== before_selc || self_sel !== before_self) begin
+            if (shown_code(selc, self_sel) < 0 ||
+                shown_code(selc, self_sel) != 9 * onehot_index(before_selc) + onehot_index(before_self)) begin
                 select_mismatches++;
                 if (select_mismatches <= 5)
                     $display("select mismatch at %0.1f ns: %b %b against %b %b",

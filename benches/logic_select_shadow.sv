@@ -45,6 +45,29 @@ module logic_select_shadow;
             previous_self[b] = out_status[11 + b];
         end
 
+    function automatic int onehot_index(input logic [8:0] bits);
+        int index;
+        int ones;
+        ones = 0;
+        index = -1;
+        for (int b = 0; b < 9; b++)
+            if (bits[b] === 1'b1) begin
+                index = b;
+                ones++;
+            end else if (bits[b] !== 1'b0) begin
+                ones = 99;
+            end
+        return ones == 1 ? index : -1;
+    endfunction
+
+    // the DAC code of a select, whose fine part runs down in odd groups
+    function automatic int shown_code(input logic [8:0] coarse, input logic [8:0] fine, input bit snake);
+        int group;
+        group = onehot_index(coarse);
+        if (group < 0 || onehot_index(fine) < 0) return -1;
+        return 9 * group + (snake && group % 2 ? 8 - onehot_index(fine) : onehot_index(fine));
+    endfunction
+
     // The previous select flops had no reset and followed an assertion of
     // RST_N only at the next fall, so edges from the assertion to that fall
     // are counted apart.
@@ -60,7 +83,8 @@ module logic_select_shadow;
         if (!settled || !logic_tb.rst_n) reset_edges++;
         else begin
             edges++;
-            if (logic_tb.selc !== previous_selc || logic_tb.self_sel !== previous_self) begin
+            if (shown_code(logic_tb.selc, logic_tb.self_sel, 1) < 0 ||
+                shown_code(logic_tb.selc, logic_tb.self_sel, 1) != shown_code(previous_selc, previous_self, 0)) begin
                 mismatches++;
                 if (mismatches <= 5)
                     $display("select mismatch at %0.1f ns: %b %b against %b %b", $realtime,

@@ -148,7 +148,7 @@ module logic_tb;
             end
             shown_code = 0;
         end else begin
-            shown_code = 9 * coarse + fine;
+            shown_code = 9 * coarse + (coarse % 2 ? 8 - fine : fine);
         end
         held = cal === 1'b1 ? tap(shown_code) : vin;
         // a disabled comparator takes no strobe and its latch keeps the last decision

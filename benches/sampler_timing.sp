@@ -183,7 +183,7 @@ let run = 0
 foreach code 12 40 68
   if $code = 12
     set group = 1
-    set fine = 3
+    set fine = 5
   end
   if $code = 40
     set group = 4
@@ -191,7 +191,7 @@ foreach code 12 40 68
   end
   if $code = 68
     set group = 7
-    set fine = 5
+    set fine = 3
   end
   let level = 0.7 + 0.005 * $code
   alter vselc$group dc = $&supply

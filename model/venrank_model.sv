@@ -144,8 +144,11 @@ module venrank_model (
         return 0;
     endfunction
 
+    // odd groups take their taps in descending order of the fine select
     function automatic real dac_level(input logic [8:0] coarse, input logic [8:0] fine);
-        return tap(FINE * onehot_index(coarse) + onehot_index(fine));
+        int group;
+        group = onehot_index(coarse);
+        return tap(FINE * group + (group % 2 ? FINE - 1 - onehot_index(fine) : onehot_index(fine)));
     endfunction
 
     // =========================================================================

@@ -100,6 +100,7 @@ module venrank_logic #(
     phase_t                        phase;
     logic [COARSE-1:0]             coarse;
     logic [FINE-1:0]               fine;
+    logic                          descending;
     logic                          test_mode;
     logic [COUNT_BITS-1:0]         count;
     logic [CODE_BITS-1:0]          result_code;
@@ -231,6 +232,7 @@ module venrank_logic #(
             sdo_en          <= 1'b0;
             coarse          <= COARSE'(1);
             fine            <= FINE'(1);
+            descending      <= 1'b0;
             window_code     <= BITS'(1);
             window_offset   <= '0;
             best_distance   <= '0;
@@ -271,10 +273,16 @@ module venrank_logic #(
                         in_window <= 1'b1;
                     else if (in_window && result_code == CODE_BITS'(LAST_CODE))
                         in_window <= 1'b0;
+                    // The fine select runs down in odd groups, so that a step
+                    // across a group boundary moves the coarse select alone.
+                    // A fine change there left the new group node on the far
+                    // end of its group and put a 3 mV step on the held level.
                     if (step_dac) begin
-                        if (fine[FINE-1]) begin
-                            fine   <= FINE'(1);
-                            coarse <= coarse << 1;
+                        if (descending ? fine[0] : fine[FINE-1]) begin
+                            coarse     <= coarse << 1;
+                            descending <= !descending;
+                        end else if (descending) begin
+                            fine <= fine >> 1;
                         end else begin
                             fine <= fine << 1;
                         end

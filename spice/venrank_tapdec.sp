@@ -81,7 +81,9 @@ Xselc6 SELC6 coarse6 coarseb6 VDD VSS venrank_tapdec_select wn=4 wp=8 wcn=6 wcp=
 Xselc7 SELC7 coarse7 coarseb7 VDD VSS venrank_tapdec_select wn=4 wp=8 wcn=6 wcp=12 wtn=6 wtp=12
 Xselc8 SELC8 coarse8 coarseb8 VDD VSS venrank_tapdec_select wn=4 wp=8 wcn=6 wcp=12 wtn=6 wtp=12
 
-* fine switches, tap 9g+f to group g
+* fine switches, tap 9g+f to group g, and tap 9g+8-f in odd groups
+* The fine taps run down in odd groups, so that a step across a group boundary
+* changes only the coarse select and the new group node already sits on its tap.
 Xf0_0 T0  group0 fine0 fineb0 VDD VSS venrank_tapdec_fine
 Xf0_1 T1  group0 fine1 fineb1 VDD VSS venrank_tapdec_fine
 Xf0_2 T2  group0 fine2 fineb2 VDD VSS venrank_tapdec_fine
@@ -91,15 +93,15 @@ Xf0_5 T5  group0 fine5 fineb5 VDD VSS venrank_tapdec_fine
 Xf0_6 T6  group0 fine6 fineb6 VDD VSS venrank_tapdec_fine
 Xf0_7 T7  group0 fine7 fineb7 VDD VSS venrank_tapdec_fine
 Xf0_8 T8  group0 fine8 fineb8 VDD VSS venrank_tapdec_fine
-Xf1_0 T9  group1 fine0 fineb0 VDD VSS venrank_tapdec_fine
-Xf1_1 T10 group1 fine1 fineb1 VDD VSS venrank_tapdec_fine
-Xf1_2 T11 group1 fine2 fineb2 VDD VSS venrank_tapdec_fine
-Xf1_3 T12 group1 fine3 fineb3 VDD VSS venrank_tapdec_fine
+Xf1_0 T17 group1 fine0 fineb0 VDD VSS venrank_tapdec_fine
+Xf1_1 T16 group1 fine1 fineb1 VDD VSS venrank_tapdec_fine
+Xf1_2 T15 group1 fine2 fineb2 VDD VSS venrank_tapdec_fine
+Xf1_3 T14 group1 fine3 fineb3 VDD VSS venrank_tapdec_fine
 Xf1_4 T13 group1 fine4 fineb4 VDD VSS venrank_tapdec_fine
-Xf1_5 T14 group1 fine5 fineb5 VDD VSS venrank_tapdec_fine
-Xf1_6 T15 group1 fine6 fineb6 VDD VSS venrank_tapdec_fine
-Xf1_7 T16 group1 fine7 fineb7 VDD VSS venrank_tapdec_fine
-Xf1_8 T17 group1 fine8 fineb8 VDD VSS venrank_tapdec_fine
+Xf1_5 T12 group1 fine5 fineb5 VDD VSS venrank_tapdec_fine
+Xf1_6 T11 group1 fine6 fineb6 VDD VSS venrank_tapdec_fine
+Xf1_7 T10 group1 fine7 fineb7 VDD VSS venrank_tapdec_fine
+Xf1_8 T9  group1 fine8 fineb8 VDD VSS venrank_tapdec_fine
 Xf2_0 T18 group2 fine0 fineb0 VDD VSS venrank_tapdec_fine
 Xf2_1 T19 group2 fine1 fineb1 VDD VSS venrank_tapdec_fine
 Xf2_2 T20 group2 fine2 fineb2 VDD VSS venrank_tapdec_fine
@@ -109,15 +111,15 @@ Xf2_5 T23 group2 fine5 fineb5 VDD VSS venrank_tapdec_fine
 Xf2_6 T24 group2 fine6 fineb6 VDD VSS venrank_tapdec_fine
 Xf2_7 T25 group2 fine7 fineb7 VDD VSS venrank_tapdec_fine
 Xf2_8 T26 group2 fine8 fineb8 VDD VSS venrank_tapdec_fine
-Xf3_0 T27 group3 fine0 fineb0 VDD VSS venrank_tapdec_fine
-Xf3_1 T28 group3 fine1 fineb1 VDD VSS venrank_tapdec_fine
-Xf3_2 T29 group3 fine2 fineb2 VDD VSS venrank_tapdec_fine
-Xf3_3 T30 group3 fine3 fineb3 VDD VSS venrank_tapdec_fine
+Xf3_0 T35 group3 fine0 fineb0 VDD VSS venrank_tapdec_fine
+Xf3_1 T34 group3 fine1 fineb1 VDD VSS venrank_tapdec_fine
+Xf3_2 T33 group3 fine2 fineb2 VDD VSS venrank_tapdec_fine
+Xf3_3 T32 group3 fine3 fineb3 VDD VSS venrank_tapdec_fine
 Xf3_4 T31 group3 fine4 fineb4 VDD VSS venrank_tapdec_fine
-Xf3_5 T32 group3 fine5 fineb5 VDD VSS venrank_tapdec_fine
-Xf3_6 T33 group3 fine6 fineb6 VDD VSS venrank_tapdec_fine
-Xf3_7 T34 group3 fine7 fineb7 VDD VSS venrank_tapdec_fine
-Xf3_8 T35 group3 fine8 fineb8 VDD VSS venrank_tapdec_fine
+Xf3_5 T30 group3 fine5 fineb5 VDD VSS venrank_tapdec_fine
+Xf3_6 T29 group3 fine6 fineb6 VDD VSS venrank_tapdec_fine
+Xf3_7 T28 group3 fine7 fineb7 VDD VSS venrank_tapdec_fine
+Xf3_8 T27 group3 fine8 fineb8 VDD VSS venrank_tapdec_fine
 Xf4_0 T36 group4 fine0 fineb0 VDD VSS venrank_tapdec_fine
 Xf4_1 T37 group4 fine1 fineb1 VDD VSS venrank_tapdec_fine
 Xf4_2 T38 group4 fine2 fineb2 VDD VSS venrank_tapdec_fine
@@ -127,15 +129,15 @@ Xf4_5 T41 group4 fine5 fineb5 VDD VSS venrank_tapdec_fine
 Xf4_6 T42 group4 fine6 fineb6 VDD VSS venrank_tapdec_fine
 Xf4_7 T43 group4 fine7 fineb7 VDD VSS venrank_tapdec_fine
 Xf4_8 T44 group4 fine8 fineb8 VDD VSS venrank_tapdec_fine
-Xf5_0 T45 group5 fine0 fineb0 VDD VSS venrank_tapdec_fine
-Xf5_1 T46 group5 fine1 fineb1 VDD VSS venrank_tapdec_fine
-Xf5_2 T47 group5 fine2 fineb2 VDD VSS venrank_tapdec_fine
-Xf5_3 T48 group5 fine3 fineb3 VDD VSS venrank_tapdec_fine
+Xf5_0 T53 group5 fine0 fineb0 VDD VSS venrank_tapdec_fine
+Xf5_1 T52 group5 fine1 fineb1 VDD VSS venrank_tapdec_fine
+Xf5_2 T51 group5 fine2 fineb2 VDD VSS venrank_tapdec_fine
+Xf5_3 T50 group5 fine3 fineb3 VDD VSS venrank_tapdec_fine
 Xf5_4 T49 group5 fine4 fineb4 VDD VSS venrank_tapdec_fine
-Xf5_5 T50 group5 fine5 fineb5 VDD VSS venrank_tapdec_fine
-Xf5_6 T51 group5 fine6 fineb6 VDD VSS venrank_tapdec_fine
-Xf5_7 T52 group5 fine7 fineb7 VDD VSS venrank_tapdec_fine
-Xf5_8 T53 group5 fine8 fineb8 VDD VSS venrank_tapdec_fine
+Xf5_5 T48 group5 fine5 fineb5 VDD VSS venrank_tapdec_fine
+Xf5_6 T47 group5 fine6 fineb6 VDD VSS venrank_tapdec_fine
+Xf5_7 T46 group5 fine7 fineb7 VDD VSS venrank_tapdec_fine
+Xf5_8 T45 group5 fine8 fineb8 VDD VSS venrank_tapdec_fine
 Xf6_0 T54 group6 fine0 fineb0 VDD VSS venrank_tapdec_fine
 Xf6_1 T55 group6 fine1 fineb1 VDD VSS venrank_tapdec_fine
 Xf6_2 T56 group6 fine2 fineb2 VDD VSS venrank_tapdec_fine
@@ -145,15 +147,15 @@ Xf6_5 T59 group6 fine5 fineb5 VDD VSS venrank_tapdec_fine
 Xf6_6 T60 group6 fine6 fineb6 VDD VSS venrank_tapdec_fine
 Xf6_7 T61 group6 fine7 fineb7 VDD VSS venrank_tapdec_fine
 Xf6_8 T62 group6 fine8 fineb8 VDD VSS venrank_tapdec_fine
-Xf7_0 T63 group7 fine0 fineb0 VDD VSS venrank_tapdec_fine
-Xf7_1 T64 group7 fine1 fineb1 VDD VSS venrank_tapdec_fine
-Xf7_2 T65 group7 fine2 fineb2 VDD VSS venrank_tapdec_fine
-Xf7_3 T66 group7 fine3 fineb3 VDD VSS venrank_tapdec_fine
+Xf7_0 T71 group7 fine0 fineb0 VDD VSS venrank_tapdec_fine
+Xf7_1 T70 group7 fine1 fineb1 VDD VSS venrank_tapdec_fine
+Xf7_2 T69 group7 fine2 fineb2 VDD VSS venrank_tapdec_fine
+Xf7_3 T68 group7 fine3 fineb3 VDD VSS venrank_tapdec_fine
 Xf7_4 T67 group7 fine4 fineb4 VDD VSS venrank_tapdec_fine
-Xf7_5 T68 group7 fine5 fineb5 VDD VSS venrank_tapdec_fine
-Xf7_6 T69 group7 fine6 fineb6 VDD VSS venrank_tapdec_fine
-Xf7_7 T70 group7 fine7 fineb7 VDD VSS venrank_tapdec_fine
-Xf7_8 T71 group7 fine8 fineb8 VDD VSS venrank_tapdec_fine
+Xf7_5 T66 group7 fine5 fineb5 VDD VSS venrank_tapdec_fine
+Xf7_6 T65 group7 fine6 fineb6 VDD VSS venrank_tapdec_fine
+Xf7_7 T64 group7 fine7 fineb7 VDD VSS venrank_tapdec_fine
+Xf7_8 T63 group7 fine8 fineb8 VDD VSS venrank_tapdec_fine
 Xf8_0 T72 group8 fine0 fineb0 VDD VSS venrank_tapdec_fine
 Xf8_1 T73 group8 fine1 fineb1 VDD VSS venrank_tapdec_fine
 Xf8_2 T74 group8 fine2 fineb2 VDD VSS venrank_tapdec_fine
