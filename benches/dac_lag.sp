@@ -135,7 +135,7 @@ end
 
 * steady state from code 33
 let lag_mv = mean(lag[2,9])
-let lag_max_mv = vecmax(lag)
+let lag_max_mv = vecmax(abs(lag))
 let pedestal_mv = mean(pedestal[2,9])
 
 * settling time constant from the mean error 0.3 ns and 1.3 ns into the track

@@ -109,7 +109,7 @@ miss the specification are listed in signoff/pending.
 | kickback charge a decision | 0.19 fC (tt), 0.13 fC (slow_cold), 0.22 fC (fast_hot) | cmp_kick | schematic |
 | ladder T0, T80, step | 0.70249 V, 1.0975 V, 4.938 mV (tt) | ladder, tt | schematic |
 | switch resistance over 0.70 to 1.10 V, worst | VIN 36.3, VDAC 89.3, fine 84.8, coarse 42.4 ohm | switch_ron, fast_hot at 1.71 V | schematic |
-| DAC lag in an ascending sweep, code on the CLK fall | -0.52 mV mean, 0.13 mV worst | dac_lag, slow_cold | schematic |
+| DAC lag in an ascending sweep, code on the CLK fall | -0.18 mV mean, 0.71 mV largest magnitude | dac_lag, slow_cold, `signoff sim` run of 2026-12-23 | schematic |
 | sampler f3dB through 50 ohm | 0.41 GHz (tt), 0.38 GHz (slow_cold), 0.45 GHz (fast_hot) | sampler_bw | schematic |
 | switch gates off to comparator tails on | 204 ps (tt), 257 ps (slow_cold), 165 ps (fast_hot) | sampler_timing | schematic |
 | VIN and VDAC held levels, difference | 0.65 mV (tt), 0.89 mV (slow_cold), 0.86 mV (fast_hot) | sampler_timing | schematic |
