@@ -12,7 +12,7 @@ import time
 
 import numpy as np
 
-from . import sine_fit
+from . import model_blocks, sine_fit
 from .taps import MeasurementError, lsb, tap_voltages
 from .trips import dnl_from_levels
 
@@ -292,29 +292,82 @@ def figures(records, model, bench):
 # Command
 # ==============================================================================
 
+def measured_case(settings_path, model, sigma_mv, path):
+    """A case file of measured model parameters, the measured sigma and the bench settings."""
+    try:
+        with open(settings_path) as handle:
+            settings = json.load(handle)
+    except (OSError, json.JSONDecodeError) as error:
+        raise MeasurementError(f"bench settings {settings_path} can't be read: {error}") from None
+    if not isinstance(settings, dict) or not isinstance(settings.get("bench"), dict):
+        raise MeasurementError(f"bench settings {settings_path} have no 'bench' table")
+    bench = dict(settings["bench"])
+    if "offset_sigma" in bench:
+        raise MeasurementError(f"bench settings {settings_path} must not fix the offset sigma")
+    bench["offset_sigma"] = {"value": sigma_mv, "unit": BENCH_UNITS["offset_sigma"]}
+    case = {"about": "Model parameters measured by the block simulations of this run.",
+            "model": {name: {"value": value, "unit": MODEL_UNITS[name]} for name, value in model.items()},
+            "bench": bench}
+    with open(path, "w") as handle:
+        json.dump(case, handle, indent=1)
+    return path
+
+
+def corner_environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    values = {name: os.environ.get(name) for name in names}
+    if absent := [name for name, value in values.items() if not value]:
+        raise MeasurementError(f"block simulations need {', '.join(absent)} from the signoff run")
+    try:
+        vdd = float(values["SIGNOFF_VDD"])
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD is not a number: {values['SIGNOFF_VDD']!r}") from None
+    return values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], values["SIGNOFF_DIR"], vdd
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="statistical bench of the venrank model")
-    parser.add_argument("parameters", help="JSON case file of model and bench parameters")
+    parser.add_argument("parameters", nargs="?", help="JSON case file of model and bench parameters")
+    parser.add_argument("--measure", metavar="SETTINGS",
+                        help="take the model parameters from block simulations at the signoff corner, with these bench settings")
     parser.add_argument("--jobs", type=int, default=2, help="Icarus processes side by side")
     parser.add_argument("--out", default="build/model", help="work folder, unless SIGNOFF_DIR is set")
     arguments = parser.parse_args(argv)
+    if (arguments.parameters is None) == (arguments.measure is None):
+        parser.error("give either a case file or --measure SETTINGS")
     workdir = os.environ.get("SIGNOFF_DIR") or arguments.out
 
+    cpu_parts = {}
+    extra = {}
+    started = time.time()
     try:
-        model, bench = load_parameters(arguments.parameters)
-        started = time.time()
-        records = run(model, bench, draw_instances(bench), workdir, jobs=arguments.jobs)
+        if arguments.measure:
+            header, netlist, workdir, vdd = corner_environment()
+            measured, extra, cpu_parts = model_blocks.measure(os.path.join(workdir, "blocks"), header, netlist, vdd)
+            case = measured_case(arguments.measure, measured, extra["offset_sigma_mv"],
+                                 os.path.join(workdir, "model_case.json"))
+        else:
+            case = arguments.parameters
+        model, bench = load_parameters(case)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        records = run(model, bench, draw_instances(bench), os.path.join(workdir, "instances"), jobs=arguments.jobs)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu_parts["instances"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         results = figures(records, model, bench)
+        if not all(math.isfinite(results[name]) for name in ("enob_yield_pct", "dnl06_yield_pct")):
+            raise MeasurementError("a yield could not be taken")
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # parameters used
     center, amplitude, ramp_samples = stimulus(model, bench)
     for name, value in model.items():
-        print(f"{plusarg_name(name, MODEL_UNITS[name])} = {value}")
-    print(f"offset_sigma_mv = {bench['offset_sigma']}")
+        print(f"{plusarg_name(name, MODEL_UNITS[name])} = {value:.6g}")
+    print(f"offset_sigma_mv = {bench['offset_sigma']:.6g}")
+    for name, value in extra.items():
+        if name != "offset_sigma_mv":
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"instances = {bench['instances']}")
     print(f"first_seed = {bench['first_seed']}")
     print(f"clock_mhz = {bench['clock']}")
@@ -322,13 +375,16 @@ def main(argv=None):
     print(f"tone_samples = {bench['tone_samples']}")
     print(f"amplitude_dbfs = {bench['amplitude']}")
     print(f"tone_amplitude_mv = {1e3 * amplitude:.3f}")
+    print(f"source_step_ps = {bench['source_step']}")
     print(f"ramp_step_mv = {bench['ramp_step']}")
     print(f"ramp_samples = {ramp_samples}")
 
     # figures
     for name, value in results.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cpu_seconds = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    for name, value in cpu_parts.items():
+        print(f"cpu_{name}_s = {value:.1f}")
+    print(f"cpu_seconds = {sum(cpu_parts.values()):.1f}")
     print(f"wall_seconds = {time.time() - started:.1f}")
     return 0
 

@@ -176,7 +176,10 @@ module venrank_model (
 
     // A comparator precharges on the CLK fall, so a decision later than the
     // fall never reaches its latch. The fall is predicted from the last high
-    // phase of the clock.
+    // phase of the clock. The decisions of one strobe reach Q together at the
+    // latest of them, because the engine reads Q only at the CLK fall or the
+    // next rise, and one event a strobe saves about a quarter of the
+    // calibration's simulation time.
     real high_time = 0.0;
     real rise_time = 0.0;
 
@@ -190,9 +193,13 @@ module venrank_model (
         real threshold;
         real overdrive;
         real decision;
+        real latest;
+        logic [COMPARATORS-1:0] next;
         #(strobe_delay_ns);
         if (stb === 1'b1) begin
             held = vs + (cal === 1'b1 ? 1.0e-3 * mode_shift_mv : 0.0);
+            next = q;
+            latest = 0.0;
             for (int c = 0; c < COMPARATORS; c++)
                 if (en[c] === 1'b1) begin
                     threshold = tap(FIRST_TAP + c) + offset_v[c]
@@ -202,10 +209,13 @@ module venrank_model (
                         decision = decision_t0_ns
                                  + decision_tau_ns * $ln(decision_swing_v / (overdrive < 0.0 ? -overdrive : overdrive));
                         if (decision < 0.0) decision = 0.0;
-                        if (strobe_delay_ns + decision < high_time)
-                            q[c] <= #(decision) overdrive > 0.0;
+                        if (strobe_delay_ns + decision < high_time) begin
+                            next[c] = overdrive > 0.0;
+                            if (decision > latest) latest = decision;
+                        end
                     end
                 end
+            if (next !== q) q <= #(latest) next;
         end
     end
 
