@@ -41,8 +41,9 @@ behaviour to show.
 ## 2 Results
 
 The table below lists the main measured figures. Each names the run that made it and
-whether it comes from the schematic or the extracted layout. The real-number model runs on
-placeholder parameters only (`make model`), so no model figure is listed. "CI" is
+whether it comes from the model, the schematic or the extracted layout. The model figures come from the
+model bench, whose parameters are measured by block simulations at the corner and seed of
+each run (see the model note). "CI" is
 the run of `.ci/run` on a clean clone of commit 0942342 on 2026-12-23, the first with the
 whole-circuit time step limited to 50 ps, and the other runs are `signoff sim` runs of the
 bench named. The array's strobe drivers were enlarged after that run with the third layout
@@ -62,6 +63,8 @@ figure is taken on the array's schematic (see the limitations in the datasheet).
 | decision time at 5 mV, comparator 0, extracted array | 1.18 and 1.35 ns (tt, 85 and -40 C), 0.90 and 0.96 ns (fast_hot), 1.62 ns (slow_cold, 85 C); wrong side 5 mV below the trip at slow_cold and -40 C | decide in the array's configuration, third layout pass, 2026-12-23 | extracted |
 | comparator array area | 916.8 um by 26.7 um, 24,442 um2 | venrank_array, signoff run --only drc,lvs,pex, third layout pass, 2026-12-23 | layout |
 | comparator offset sigma | 12.2 to 12.9 mV | cmp_offset, every corner, seeds 1 and 2 | schematic |
+| ENOB of at least 3.5 bits near 97 MHz at -0.5 dBFS, share of 500 instances | 90.8 and 91.4 % (tt), 91.4 and 90.2 % (slow_cold), 92.2 and 93.6 % (fast_hot), median ENOB 3.63 to 3.66 bits | model, every corner, seeds 1 and 2, `signoff sim` of 2026-12-23 | model |
+| calibrated \|DNL\| of at most 0.6 LSB, share of 500 instances (stretch) | 70.0 and 69.8 % (tt), 71.0 and 71.6 % (slow_cold), 66.4 and 67.6 % (fast_hot) | model, every corner, seeds 1 and 2, `signoff sim` of 2026-12-23 | model |
 | 250 MS/s at slow_cold, seed 2 | no missing code, narrowest code 7.5 mV, CAL_FLAG high, 1.13 mW | full250 (`make full250`), 2026-12-23, with the earlier 200 ps time step | schematic |
 | CPU time a strobed cycle, slow_cold | 7.83 s with 200 ps steps (idle machine); 12.7 s with 50 ps steps against 10.6 s with 200 ps side by side on a loaded machine | cost (`make cost`), and copies of its deck, 2026-12-23 | schematic |
 
@@ -81,7 +84,7 @@ run what CI does not.
 | `make full250` | the whole circuit at 250 MS/s at slow_cold |
 | `make cost` | 20 strobed whole-circuit cycles at slow_cold, printing the CPU seconds a cycle |
 | `make crossings` | the block benches at the crossings of supply, process and passives |
-| `make model` | 500 instances of the real-number model on two cores, printing the ENOB and DNL yields (`MODEL_CASE` picks the parameter file) |
+| `make model` | 500 instances of the real-number model on the placeholder case, on two cores and outside signoff, printing the ENOB and DNL yields (`MODEL_CASE` picks the parameter file) |
 | `make layout-plot` | the layout picture in `doc/` |
 
 The project needs these tools on the machine, which CI does not build:

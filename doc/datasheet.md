@@ -16,7 +16,7 @@ area, because the minimum pair does not decide in time at the bottom tap at slow
 minimum pair, and the calibration still carries the DNL.
 
 Every figure below names the run that made it and whether it comes from the schematic or
-an extracted layout. No model exists yet.
+an extracted layout, or from the real-number model.
 
 ## 2 Pins
 
@@ -76,8 +76,9 @@ selection. Every other change of TEST is ignored until the next reset release.
 ## 4 Characteristics
 
 The table below lists the measured figures. Each names the run that made it and whether it
-comes from the schematic or the extracted layout. The real-number model runs on
-placeholder parameters only (`make model`), so no model figure is listed. "CI" is the run of
+comes from the model, the schematic or the extracted layout. The model figures come from the
+model bench, whose parameters are measured by block simulations at the corner and seed of
+each run (see the model note). "CI" is the run of
 `.ci/run` on a clean clone of commit 0942342 on 2026-12-23, the first with the
 whole-circuit time step limited to 50 ps, and the other runs are `signoff sim` runs of the
 bench named. The array's strobe drivers were enlarged after that run with the third layout
@@ -102,6 +103,8 @@ miss the specification are listed in signoff/pending.
 | decision time at 5 mV, comparator 0, extracted array | 1.18 and 1.35 ns (tt, 85 and -40 C), 0.90 and 0.96 ns (fast_hot, 85 and -40 C), 1.62 ns (slow_cold, 85 C); wrong side 5 mV below the trip at slow_cold and -40 C | decide in the array's configuration, 2026-12-23 | extracted |
 | comparator array area | 916.8 um by 26.7 um, 24,442 um2 | venrank_array, signoff run --only drc,lvs,pex, 2026-12-23 | layout |
 | comparator offset sigma | 12.2 to 12.9 mV | cmp_offset, every corner, seeds 1 and 2 | schematic |
+| ENOB of at least 3.5 bits near 97 MHz at -0.5 dBFS, share of 500 instances | 90.8 and 91.4 % (tt), 91.4 and 90.2 % (slow_cold), 92.2 and 93.6 % (fast_hot), median ENOB 3.63 to 3.66 bits | model, every corner, seeds 1 and 2, `signoff sim` of 2026-12-23 | model |
+| calibrated \|DNL\| of at most 0.6 LSB, share of 500 instances (stretch) | 70.0 and 69.8 % (tt), 71.0 and 71.6 % (slow_cold), 66.4 and 67.6 % (fast_hot) | model, every corner, seeds 1 and 2, `signoff sim` of 2026-12-23 | model |
 | trip shift after a strong decision of the other sign | 0.26 mV (tt), 0.15 mV (slow_cold), 0.38 mV (fast_hot) | cmp_memory | schematic |
 | kickback charge a decision | 0.19 fC (tt), 0.13 fC (slow_cold), 0.22 fC (fast_hot) | cmp_kick | schematic |
 | ladder T0, T80, step | 0.70249 V, 1.0975 V, 4.938 mV (tt) | ladder, tt | schematic |
@@ -151,5 +154,6 @@ just before the capture on the CLK fall. The engine's input bridge reads Q again
 the supply, so DOUT at such an input is k - 1 or k for the transition k concerned, and
 never an unknown value.
 
-The real-number model, the logic's OpenROAD flow and their rows are not built yet, and
-stand in `signoff/pending` with every other figure not yet met.
+The real-number model misses the specification's ENOB yield at every corner (section 4).
+The logic's OpenROAD flow and its rows are not built yet, and stand in `signoff/pending`
+with every other figure not yet met.

@@ -36,36 +36,76 @@ V_od and falls for a negative one, after the decision time
     t_d = t0 + tau ln(V_swing / |V_od|)
 
 A comparator precharges on the CLK fall, so a decision with t_strobe + t_d beyond the end of
-the high phase never reaches its latch, and Q keeps its old value. A comparator whose EN is
-low takes no strobe and keeps its last Q, which the engine masks with EN.
+the high phase never reaches its latch, and Q keeps its old value. The decisions of one
+strobe reach Q together at the latest of their times, which the engine cannot tell apart
+from separate edges because it reads Q only on the CLK fall or the next rise. A comparator
+whose EN is low takes no strobe and keeps its last Q, which the engine masks with EN.
 
 ## 3 Parameters
 
-The model takes the parameters below. Each comes from a block simulation at the corner
-being modelled, and the column on the right names the bench that is to give it.
+The model takes the parameters below. The model bench measures every one of them at the
+corner and mismatch seed of its run, in the block simulations of section 4, and passes them
+to every instance.
 
-| parameter          | unit | meaning                                                   | source bench   |
-|--------------------|------|-----------------------------------------------------------|----------------|
-| `tap_low_v`        | V    | tap T0, the bottom of the measured ladder                  | ladder         |
-| `tap_high_v`       | V    | tap T80, the top of the measured ladder                    | ladder         |
-| `noise_rms_mv`     | mV   | rms input-referred comparator noise, drawn at every strobe | .noise estimate |
-| `decision_t0_ns`   | ns   | t0 of the decision time                                    | decide, two overdrives |
-| `decision_tau_ns`  | ns   | regeneration time constant tau                             | decide, two overdrives |
-| `decision_swing_v` | V    | swing V_swing at which a decision counts as made           | decide         |
-| `strobe_delay_ns`  | ns   | CLK rise to comparator tails on                             | sampler_timing |
-| `sampler_f3db_ghz` | GHz  | sampler bandwidth through the 50 ohm source                | sampler_bw     |
-| `mode_shift_mv`    | mV   | held-level shift with 64 strobed against 15, added in calibration | bisection, sampler_timing |
+| parameter          | unit | meaning                                                   | block simulation |
+|--------------------|------|-----------------------------------------------------------|------------------|
+| `tap_low_v`        | V    | tap T0, the bottom of the measured ladder                  | offsets          |
+| `tap_high_v`       | V    | tap T80, the top of the measured ladder                    | offsets          |
+| `noise_rms_mv`     | mV   | rms input-referred comparator noise, drawn at every strobe | noise (.noise estimate) |
+| `decision_t0_ns`   | ns   | t0 of the decision time                                    | hold, two overdrives |
+| `decision_tau_ns`  | ns   | regeneration time constant tau                             | hold, two overdrives |
+| `decision_swing_v` | V    | swing V_swing at which a decision counts as made, VDD / 2  | corner supply    |
+| `strobe_delay_ns`  | ns   | CLK rise to comparator tail on                             | hold             |
+| `sampler_f3db_ghz` | GHz  | sampler bandwidth through the 50 ohm source                | hold, AC         |
+| `mode_shift_mv`    | mV   | shift of the trip with 64 strobed against 15, added in calibration | hold, bisection |
 
-The comparator offsets V_os,c and the noise seed belong to an instance and are given by the
-bench.
+The comparator offsets V_os,c and the noise seed belong to an instance. The bench draws the
+offsets from a normal distribution whose sigma is measured from the 64 bisected offsets of
+the same run.
 
-## 4 Statistical bench
+## 4 Block simulations
+
+The bench is the command bench `model` of the signoff configuration
+(`python3 -m meas.model_bench --measure benches/model_settings.json`). It lists the ladder,
+comparator, SR latch, clock buffer, sampler and tap decoder as its cells, and writes three
+decks into its run folder that include the run's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`.
+The header carries the corner and the mismatch seed, so the parameters belong to that
+corner and seed. A failed simulation, a bisection bound that never moved, a missing measure
+or a value that is not a number stops the bench with a non-zero exit. The decks are listed
+below.
+
+| deck    | circuit | measures |
+|---------|---------|----------|
+| offsets | split array (placed first, so that a seed gives the mismatch draws of the whole-circuit decks), ladder, clock buffer, one 3.2 kohm and 47 fF input per comparator | the 64 trips bisected in parallel in one transient, 10 steps over 200 mV (0.2 mV), offsets against their own taps, T0 and T80 |
+| hold    | array (placed first), sampler on the VIN path through 50 ohm, ladder, tap decoder, clock buffer | sampler bandwidth by AC analysis with CLK low at 0.74, 0.90 and 1.06 V (the lowest is kept), then comparator 32 bisected with 64 and with 15 strobed in alternate cycles of one transient (8 steps over 64 mV, 0.25 mV), then four timed decisions with 15 strobed |
+| noise   | the comparator's input pair and tail, copied from the netlist's `venrank_cmp`, drains held at the supply by inductors | input-referred noise density by .noise at 0.74, 0.90 and 1.055 V (the highest is kept) |
+
+The mode shift is the trip with 15 strobed less the trip with 64 strobed. Both searches
+run from 40 mV below to 24 mV above the offsets deck's trip of comparator 32, because on the
+shared held node, behind the sampler, the trip lies 10 to 16 mV below that of the split
+inputs.
+
+The strobe delay runs from the CLK rise to comparator 32's tail gate, and a decision time
+from the tail gate to the comparator output on the side of the overdrive, each at half the
+supply. Comparator 32 is timed 40 mV and 4 mV above and below its trip with 15 strobed, in
+decisions of alternating sign. The slower sign at each overdrive gives
+t0 and tau through t_d = t0 + tau ln(V_swing / |V_od|).
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+noise is an estimate. The input pair integrates onto its drains for about t0 after the tail
+turns on, so the input-referred density is integrated from 1 MHz to 1 / (2 t0) (t0 is held
+to 50 ps or more). The latch devices' noise is left out. KLU breaks .noise, so the noise deck
+runs on Sparse.
+
+## 5 Statistical bench
 
 `model/model_tb.sv` calibrates each instance from reset, counting the CLK rises from reset
 release to CAL_DONE (to SDO_EN in test mode) as the logic testbench does. It then converts a
-coherent tone and a slow ramp. `meas/model_bench.py` reads a JSON case file, draws every
-instance's 64 offsets with NumPy from its own seed, runs the instances in two Icarus
-processes and takes the figures below.
+coherent tone and a slow ramp. `meas/model_bench.py` draws every instance's 64 offsets with
+NumPy from its own seed and runs the instances in Icarus, in one process under signoff. The
+settings of the bench (`benches/model_settings.json`) are the same at every corner. It
+prints every parameter used, the figures below, and the CPU seconds of each block simulation
+and of the instances.
 
 | figure            | definition |
 |-------------------|------------|
@@ -79,52 +119,86 @@ processes and takes the figures below.
 ENOB is (SINAD - 1.76 dB) / 6.02 dB from a four-parameter least-squares sine fit after
 IEEE 1241 on the DOUT codes. It uses the signal actually converted, so the -0.5 dBFS backoff
 and the sampler's loss at 97 MHz count against it. The full scale is the measured span from
-T8 to T72. DNL comes from the code histogram of a ramp from 0.725 to 1.075 V in 0.5 mV steps,
-one step a cycle, whose transition levels go to the same DNL routine as the transistor
-benches.
+T8 to T72. The tone is a staircase of 250 ps steps, which the sampler integrates exactly.
+Its images lie near 4 GHz, about 50 dB below the tone after the staircase's own sinc and
+the sampler. DNL comes from the code histogram of a ramp from 0.725 to 1.075 V in 0.5 mV
+steps, one step a cycle, whose transition levels go to the same DNL routine as the
+transistor benches.
 
-`make model` runs the bench on `tests/cases/model_placeholder.json`. As a signoff command
-bench it will be `python3 -m meas.model_bench CASE`, which works in `$SIGNOFF_DIR` when that
-is set and exits non-zero when a simulation fails.
+`make model` still runs the bench on the placeholder case `tests/cases/model_placeholder.json`,
+outside signoff.
 
-## 5 Results
+The pytest cases in `tests/test_model.py` check the model against the logic testbench and
+known answers (an instance with 100 mV offsets raises CAL_FLAG, ideal comparators give the
+ideal quantiser's ENOB and DNL, a missing parameter stops the simulation). Those in
+`tests/test_model_blocks.py` check each block measurement on a log or waveform with a
+known answer, pick the slower sign whichever order it comes in, and fail on garbled input.
 
-The figures below are from the model, from the first run of `make model` on the
-placeholder case file, with 500 instances (seeds 1 to 500). The parameters in that file are
-typed in from the recorded schematic block figures of the datasheet, section 4. Taps are
-from tt, and offset sigma (12.9 mV), sampler bandwidth (0.38 GHz), strobe delay (0.57 ns) and
-mode shift (5.1 mV) are the slow_cold or worst figures. No block simulation has given
-t0 and tau. t0 was set so that the model decides in 1.03 ns at 5 mV, as comparator 0 did at
-slow_cold and -40 C, with an assumed tau of 0.1 ns. The noise is the 1 mV budget of the
-architecture, section 3.
+## 6 Results
 
-| figure                   | value           |
-|--------------------------|-----------------|
-| tone                     | 97.27 MHz (249 cycles in 512 samples), 149.2 mV |
-| enob_yield_pct           | 92.2 % (95 % required) |
-| enob_median_bits         | 3.64            |
-| enob_worst_bits          | 3.30            |
-| dnl06_yield_pct          | 67.4 % (stretch, 95 %) |
-| dnl_median_lsb           | 0.54            |
-| dnl_worst_lsb            | 1.00 (one instance with a missing code) |
-| cal_flag_pct             | 10.6 %          |
-| calibration time         | 90 cycles in every instance |
-| CPU time                 | 712 s over two processes, 376 s wall |
+The figures below are from the model, with parameters from schematic block simulations.
+Each column is one run of `signoff sim signoff/venrank.toml model --corner CORNER -j 2` on
+2026-12-23 with the mismatch seed given, on a machine shared with other simulations. The
+table lists every parameter used and every figure of the six runs. Each run's folder holds
+the decks, their logs and the case file `model_case.json` that the instances were given.
 
-With these placeholders the model misses the specification's ENOB yield. The figure must be
-taken again once the parameters come from block simulations at each corner.
+| figure (model, schematic blocks) | tt seed 1 | tt seed 2 | slow_cold seed 1 | slow_cold seed 2 | fast_hot seed 1 | fast_hot seed 2 |
+|---|---|---|---|---|---|---|
+| `tap_low_v` | 0.70249 | 0.70249 | 0.70223 | 0.70223 | 0.70283 | 0.70283 |
+| `tap_high_v` | 1.09751 | 1.09751 | 1.09777 | 1.09777 | 1.09717 | 1.09717 |
+| `offset_sigma_mv` | 12.88 | 12.54 | 12.73 | 12.27 | 13.39 | 12.59 |
+| `offset_mean_mv` | 5.651 | 7.457 | 5.077 | 6.924 | 5.111 | 7.602 |
+| `sampler_f3db_ghz` | 0.4104 | 0.41 | 0.3829 | 0.3825 | 0.4451 | 0.4448 |
+| `strobe_delay_ns` | 0.4662 | 0.463 | 0.5704 | 0.5712 | 0.3938 | 0.3927 |
+| `mode_shift_mv` | 0.75 | 1 | 0 | 0.75 | 1.5 | 1.75 |
+| `decision_t0_ns` | 0.1855 | 0.1936 | 0.2272 | 0.2455 | 0.1654 | 0.155 |
+| `decision_tau_ns` | 0.01272 | 0.01378 | 0.02124 | 0.02298 | 0.005423 | 0.0107 |
+| `decision_above_4mv_ns` | 0.2458 | 0.2498 | 0.3267 | 0.3559 | 0.187 | 0.1925 |
+| `decision_below_4mv_ns` | 0.2544 | 0.2683 | 0.3411 | 0.3688 | 0.195 | 0.2134 |
+| `noise_rms_mv` | 0.9392 | 0.9262 | 0.7753 | 0.7545 | 1.058 | 1.098 |
+| `enob_yield_pct` | 90.8 | 91.4 | 91.4 | 90.2 | 92.2 | 93.6 |
+| `enob_median_bits` | 3.649 | 3.648 | 3.641 | 3.629 | 3.656 | 3.649 |
+| `enob_worst_bits` | 3.34 | 3.308 | 3.328 | 3.374 | 3.339 | 3.372 |
+| `dnl06_yield_pct` | 70 | 69.8 | 71 | 71.6 | 66.4 | 67.6 |
+| `dnl_median_lsb` | 0.519 | 0.5442 | 0.5169 | 0.5196 | 0.5469 | 0.5435 |
+| `dnl_worst_lsb` | 1.101 | 1.051 | 0.9747 | 0.9973 | 1.206 | 1.079 |
+| `cal_flag_pct` | 10 | 11.2 | 11.2 | 10.4 | 12.2 | 10.2 |
+| `cal_cycles_max` | 90 | 90 | 90 | 90 | 90 | 90 |
+| `missing_figures` | 0 | 0 | 0 | 0 | 0 | 0 |
+| `cpu_offsets_s` | 42.2 | 50.2 | 50.4 | 50.9 | 72.7 | 71.3 |
+| `cpu_hold_s` | 126.9 | 141.7 | 132.2 | 131.2 | 140.5 | 140.9 |
+| `cpu_noise_s` | 0.2 | 0.3 | 0.2 | 0.2 | 0.2 | 0.2 |
+| `cpu_instances_s` | 220 | 216.2 | 215.4 | 213.5 | 229.9 | 235.1 |
+| `cpu_seconds` | 389.3 | 408.4 | 398.2 | 395.9 | 443.4 | 447.6 |
 
-The pytest cases in `tests/test_model.py` check that an instance with 100 mV offsets raises
-CAL_FLAG, that the model's worst calibration time (every trip at the top code) equals the
-logic testbench's `cal_cycles` in normal and test mode, that ordinary trips take 90
-cycles in both modes, that ideal comparators give the ideal quantiser's ENOB within
-0.03 bits and a DNL below 0.03 LSB, and that a missing or malformed parameter stops both
-the case reader and the simulation.
+The model misses the specification's ENOB yield of 95 % at every corner, with 90.2 to
+93.6 %, and the stretch DNL yield with 66.4 to 71.6 %. About one instance in ten raises
+CAL_FLAG. Every instance calibrates in 90 cycles, and every figure was taken.
 
-## 6 Limitations
+The bisected mode shift is 0 to 1.75 mV, well below the 5.1 and 7.0 mV of the earlier
+bisection in the mode-shift failure note. With 64 comparators strobed the ladder taps rise
+with the held node. In a copy of the hold deck at slow_cold, seed 1, with VIN held at
+0.8984 V, VS rose by 14.2 mV and tap T40 by 16.8 mV between the 15-strobed and the
+64-strobed cycle just before comparator 32's tail turned on, and VS less T40 averaged over
+its first 100 ps differed by 0.6 mV.
 
-The parameters are placeholders, and no bench extracts them at a corner yet. The ladder is
-linear between its end taps, so resistor mismatch of the taps is left out. Every comparator
-has the same t0 and tau, although the bottom comparator decides about twice as slowly as the
-top one. The DAC path is taken to settle with the sampler's own bandwidth, and the DAC lag is
-folded into the mode shift. The model bench is not yet in the signoff configuration.
+A run takes 390 to 450 CPU seconds on one core (offsets 42 to 73 s, hold 127 to 142 s,
+noise under 1 s, 500 instances 214 to 235 s), above the 300 s aimed at, so the six runs of
+a CI pass take about 45 minutes of one core. Two changes made the instances cheaper. The
+tone's staircase has 250 ps steps instead of 50 ps, and the decisions of one strobe reach Q
+as one event instead of up to 64. On 20 instances of the placeholder case they took the
+CPU time from 11.5 s to 8.5 s, with the same ENOB and DNL yields and a median ENOB within 0.001 bit. The
+calibration itself (the engine's RTL in Icarus) now takes about a third of an instance, and
+the hold deck, 20 cycles of the whole array behind the sampler, is the largest block
+simulation.
+
+## 7 Limitations
+
+The ladder is linear between its end taps, so resistor mismatch of the taps is left out.
+Every comparator has the same t0 and tau, taken at comparator 32 in the middle of the span,
+although the bottom comparator decides about twice as slowly as the top one. The offsets
+are drawn as independent normal values at the measured sigma, and their mean (5.1 to
+7.6 mV) is left out, since a common shift moves every code alike. The DAC path is taken to
+settle with the sampler's own bandwidth, and the DAC lag is left out, because the mode
+shift is bisected on the VIN path only. A decision time runs to the comparator output, so
+the SR latch's delay is left out. The noise is a .noise estimate of the input pair alone.
