@@ -5,7 +5,6 @@ import math
 import os
 import resource
 import subprocess
-import time
 
 import numpy as np
 
@@ -18,7 +17,6 @@ FIRST_TAP = 8
 SEGMENTS = 80
 NOMINAL_STEP = 0.005
 MODE_COMPARATOR = 32
-BOLTZMANN = 1.380649e-23
 
 # bisection and timing
 OFFSET_STEPS = 10
