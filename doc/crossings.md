@@ -76,3 +76,9 @@ In the dac_lag rows a negative figure means that the held level lies above the t
   (5 mV), the specification's bound on a dumped trip, and stand in signoff/pending
   (dac_lag_crossings). The dac_lag bench's settling time constant is left out, since it
   holds only for a code presented before the CLK fall.
+  The figures above were taken with the fine taps in one order in every group, and the
+  worst code of that bench is the step across a group boundary. With the fine taps of odd
+  groups running down (design failure note "Held DAC level stepped at every decoder group
+  boundary") the three crossings were run again on 2026-12-23: the tap less the held level
+  is 0.59 mV in the mean and 0.69 mV at the largest (fast_hot_low_vdd), 1.38 and 1.47 mV
+  (fast_rc_high), and -1.27 and -1.52 mV (slow_rc_low).

@@ -203,6 +203,25 @@ Its array configuration ended SIGNOFF OPEN as before. Its trips run at slow_cold
 stopped at CLK fall 621 on a passed-over pause (see the design failure note on passed-over
 pauses), and after 71 minutes the other five runs stood at CLK falls 747 to 765 of about 900.
 
+The landing check ran `.ci/run` on commit 9cd91a8 (the dump clock back at 1 ns) in
+5,898 s (98 minutes). It failed only on the decision row, whose fast_hot run at -40 C stopped
+on a decision turned by the time step (design failure note "Decide bench turned by long
+time steps with ff devices at -40 C"), and on the two comparator faults that hang on that
+row.
+
+Three benches were added to or changed in the configuration after it, each measured with
+`signoff sim` on 2026-12-23 beside other work on the machine.
+
+| bench                                   | runs in CI | CPU a run                         |
+|-----------------------------------------|------------|-----------------------------------|
+| decide, 20 ps step limit (schematic)    | 6          | about 3 to 5 minutes              |
+| decide, 20 ps step limit (extracted array, slow_cold) | 6 | 726 s for the two temperatures |
+| model (block simulations, 500 instances) | 6         | 389 to 448 s                      |
+
+The model runs take about 45 minutes of one core. In `make check` they share the core that
+the six trips runs leave free with the full bench and the block benches, so CI is expected
+to grow by a few minutes beyond the trips runs' 92.
+
 ## 4 Accuracy of the truncation tolerance
 
 The `full` bench was run at tt without mismatch on the same netlists (the tree before the
