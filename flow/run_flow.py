@@ -73,16 +73,30 @@ def parse_corner_slack(text):
 
 
 def parse_worst_slack(text):
-    """Worst setup and hold slack over every corner from 6_finish.rpt."""
+    """Worst setup and hold slack over every corner from 6_finish.rpt.
+
+    Setup comes from report_worst_slack, hold from the paths that
+    report_checks -path_delay min lists, since the flow reports no worst hold
+    slack of its own."""
     found = {}
-    for delay in ("max", "min"):
-        values = re.findall(rf"^worst slack {delay} (\S+)\s*$", text, re.M)
-        if len(values) != 1:
-            raise FlowError(f"expected one 'worst slack {delay}' line, found {len(values)}")
-        try:
-            found[delay] = float(values[0])
-        except ValueError:
-            raise FlowError(f"unparsed worst slack {delay}: {values[0]!r}") from None
+    values = re.findall(r"^worst slack max (\S+)\s*$", text, re.M)
+    if len(values) != 1:
+        raise FlowError(f"expected one 'worst slack max' line, found {len(values)}")
+    try:
+        found["max"] = float(values[0])
+    except ValueError:
+        raise FlowError(f"unparsed worst slack max: {values[0]!r}") from None
+
+    section = re.search(r"^\S+ report_checks -path_delay min\s*$(.*?)^=+\s*$", text, re.M | re.S)
+    if section is None:
+        raise FlowError("no report_checks -path_delay min section")
+    slacks = re.findall(r"^\s*(\S+)\s+slack \((?:MET|VIOLATED)\)\s*$", section.group(1), re.M)
+    if not slacks:
+        raise FlowError("no hold path slack in the report_checks -path_delay min section")
+    try:
+        found["min"] = min(float(value) for value in slacks)
+    except ValueError:
+        raise FlowError(f"unparsed hold slack among {slacks}") from None
     return found
 
 

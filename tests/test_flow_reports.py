@@ -76,25 +76,56 @@ FINISH = """
 ==========================================================================
 finish report_worst_slack
 --------------------------------------------------------------------------
-worst slack max -28.4800
-worst slack min 0.1190
+worst slack max -28.8200
+
+==========================================================================
+finish report_checks -path_delay min
+--------------------------------------------------------------------------
+Startpoint: rst_n (input port clocked by clk)
+Endpoint: reset_sync[0]$_DFF_PN0_ (removal check against rising-edge clock clk)
+                                  0.23   slack (MET)
+
+Startpoint: q[5] (input port clocked by clk)
+Endpoint: q_fall[5]$_DFFE_NP_ (falling edge-triggered flip-flop clocked by clk)
+                                  0.18   slack (MET)
+
+==========================================================================
+finish report_checks -path_delay max
+--------------------------------------------------------------------------
+                                  -0.05   slack (VIOLATED)
+
+==========================================================================
 """
 
 
 def test_worst_slack_known_answer():
     worst = run_flow.parse_worst_slack(FINISH)
-    assert worst["max"] == pytest.approx(-28.48)
-    assert worst["min"] == pytest.approx(0.119)
+    assert worst["max"] == pytest.approx(-28.82)
+    assert worst["min"] == pytest.approx(0.18)
+
+
+def test_worst_hold_path_in_both_orders():
+    swapped = FINISH.replace("0.23   slack", "0.40   slack").replace("0.18   slack", "0.23   slack")
+    swapped = swapped.replace("0.40   slack", "0.18   slack")
+    assert run_flow.parse_worst_slack(swapped)["min"] == pytest.approx(0.18)
+    violated = FINISH.replace("0.23   slack (MET)", "-0.02   slack (VIOLATED)")
+    assert run_flow.parse_worst_slack(violated)["min"] == pytest.approx(-0.02)
 
 
 def test_worst_slack_missing_line_fails():
     with pytest.raises(FlowError):
-        run_flow.parse_worst_slack(FINISH.replace("worst slack min 0.1190\n", ""))
+        run_flow.parse_worst_slack(FINISH.replace("worst slack max -28.8200\n", ""))
+
+
+def test_hold_section_missing_fails():
+    text = FINISH.replace("finish report_checks -path_delay min", "finish report_checks")
+    with pytest.raises(FlowError):
+        run_flow.parse_worst_slack(text)
 
 
 def test_worst_slack_garbled_fails():
     with pytest.raises(FlowError):
-        run_flow.parse_worst_slack(FINISH.replace("0.1190", "nan?"))
+        run_flow.parse_worst_slack(FINISH.replace("-28.8200", "nan?"))
 
 
 # routing

@@ -102,6 +102,7 @@ prints. While they stand, `signoff run` ends in SIGNOFF OPEN rather than SIGNOFF
 |---|---|
 | `spice/` | one block a file, hand-written subcircuits with the reason for each size |
 | `rtl/` | calibration engine and counting encoder, SystemVerilog |
+| `flow/` | the logic's stock OpenROAD flow: settings, constraints, power workload and the script that runs them |
 | `model/` | real-number model of the macro around the engine, and its statistical testbench |
 | `benches/` | ngspice decks, the trips bench's search control loop, and the configurations of the benches outside CI |
 | `meas/` | Python measurements that the benches run after ngspice |
