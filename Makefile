@@ -12,7 +12,7 @@ VVP     := build/rtl/venrank_cosim.vvp
 GDS     := build/layout/venrank_array.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-plot full full250 trips cost crossings model synth-check logic-compare test check clean
+.PHONY: all rtl layout layout-plot full full250 trips cost crossings model synth-check logic-compare flow test check clean
 
 # whole circuit at typical
 all: full
@@ -82,6 +82,10 @@ logic-compare:
 	! grep -q 'shadow FAILED' $(COMPARE)/shadow.log
 
 SETS ?= 3000
+
+# the logic's stock OpenROAD flow, outside CI (about an hour on two cores)
+flow:
+	NUM_CORES=2 $(PYTHON) flow/run_flow.py
 
 # what CI runs
 test: rtl
