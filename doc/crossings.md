@@ -60,8 +60,13 @@ In the dac_lag rows a negative figure means that the held level lies above the t
   the third timed decision then came out the wrong way 5 mV from its bisected trip, which
   the bench treats as an error. The signed-off fast_hot corner at -40 C (ff, 1.89 V, low
   resistors and capacitors) is timed in CI. Whether the wrong decision is a real trip
-  shift or follows from the failed step was not found, and the case stands in
-  signoff/pending (decide_ff_cold).
+  shift or follows from the failed step was not found at the time. The same wrong
+  decision later appeared at fast_hot and -40 C and followed from the time step (design
+  failure note "Decide bench turned by long time steps with ff devices at -40 C"). With the
+  bench's 20 ps step limit both crossings were run again on 2026-12-23 (`signoff sim
+  benches/crossings.toml decide --corner fast_hot_low_vdd,fast_rc_high`) and gave figures
+  at -40 and 85 C: comparator 0 decides in 0.48 to 0.53 ns and comparator 63 in 0.29 to
+  0.38 ns.
 - The sampler's bandwidth (0.37 to 0.46 GHz) misses the plan's 1 GHz at every crossing,
   as it does at the signed-off corners (pending sampler_bandwidth). The static CAL mux and
   its 1 pF node capacitance, which hold VIN and VDAC within 1 mV, cost it.
