@@ -63,8 +63,8 @@ figure is taken on the array's schematic (see the limitations in the datasheet).
 | decision time at 5 mV, comparator 0, extracted array | 1.18 and 1.35 ns (tt, 85 and -40 C), 0.90 and 0.96 ns (fast_hot), 1.62 ns (slow_cold, 85 C); wrong side 5 mV below the trip at slow_cold and -40 C | decide in the array's configuration, third layout pass, 2026-12-23 | extracted |
 | comparator array area | 916.8 um by 26.7 um, 24,442 um2 | venrank_array, signoff run --only drc,lvs,pex, third layout pass, 2026-12-23 | layout |
 | comparator offset sigma | 12.2 to 12.9 mV | cmp_offset, every corner, seeds 1 and 2 | schematic |
-| ENOB of at least 3.5 bits near 97 MHz at -0.5 dBFS, share of 500 instances | 90.8 and 91.4 % (tt), 91.4 and 90.2 % (slow_cold), 92.2 and 93.6 % (fast_hot), median ENOB 3.63 to 3.66 bits | model, every corner, seeds 1 and 2, `signoff sim` of 2026-12-23 | model |
-| calibrated \|DNL\| of at most 0.6 LSB, share of 500 instances (stretch) | 70.0 and 69.8 % (tt), 71.0 and 71.6 % (slow_cold), 66.4 and 67.6 % (fast_hot) | model, every corner, seeds 1 and 2, `signoff sim` of 2026-12-23 | model |
+| ENOB of at least 3.5 bits near 97 MHz at -0.5 dBFS, share of 500 instances | 90.8 and 91.4 % (tt), 91.4 and 90.2 % (slow_cold), 92.2 and 93.6 % (fast_hot), median ENOB 3.63 to 3.66 bits; with the bounded spare search and the descending fine taps, 90.4 and 91.6 % (tt) | model, every corner, seeds 1 and 2, `signoff sim` of 2026-12-23 (engine before the bounded spare search); tt again on the present engine | model |
+| calibrated \|DNL\| of at most 0.6 LSB, share of 500 instances (stretch) | 70.0 and 69.8 % (tt), 71.0 and 71.6 % (slow_cold), 66.4 and 67.6 % (fast_hot); with the present engine 69.8 and 70.0 % (tt) | model, every corner, seeds 1 and 2, `signoff sim` of 2026-12-23 (engine before the bounded spare search); tt again on the present engine | model |
 | 250 MS/s at slow_cold, seed 2 | no missing code, narrowest code 7.5 mV, CAL_FLAG high, 1.13 mW | full250 (`make full250`), 2026-12-23, with the earlier 200 ps time step | schematic |
 | CPU time a strobed cycle, slow_cold | 7.83 s with 200 ps steps (idle machine); 12.7 s with 50 ps steps against 10.6 s with 200 ps side by side on a loaded machine | cost (`make cost`), and copies of its deck, 2026-12-23 | schematic |
 

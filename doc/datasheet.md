@@ -106,8 +106,8 @@ miss the specification are listed in signoff/pending.
 | decision time at 5 mV, comparator 0, extracted array | 1.18 and 1.35 ns (tt, 85 and -40 C), 0.90 and 0.96 ns (fast_hot, 85 and -40 C), 1.62 ns (slow_cold, 85 C); wrong side 5 mV below the trip at slow_cold and -40 C | decide in the array's configuration, 2026-12-23 | extracted |
 | comparator array area | 916.8 um by 26.7 um, 24,442 um2 | venrank_array, signoff run --only drc,lvs,pex, 2026-12-23 | layout |
 | comparator offset sigma | 12.2 to 12.9 mV | cmp_offset, every corner, seeds 1 and 2 | schematic |
-| ENOB of at least 3.5 bits near 97 MHz at -0.5 dBFS, share of 500 instances | 90.8 and 91.4 % (tt), 91.4 and 90.2 % (slow_cold), 92.2 and 93.6 % (fast_hot), median ENOB 3.63 to 3.66 bits | model, every corner, seeds 1 and 2, `signoff sim` of 2026-12-23 | model |
-| calibrated \|DNL\| of at most 0.6 LSB, share of 500 instances (stretch) | 70.0 and 69.8 % (tt), 71.0 and 71.6 % (slow_cold), 66.4 and 67.6 % (fast_hot) | model, every corner, seeds 1 and 2, `signoff sim` of 2026-12-23 | model |
+| ENOB of at least 3.5 bits near 97 MHz at -0.5 dBFS, share of 500 instances | 90.8 and 91.4 % (tt), 91.4 and 90.2 % (slow_cold), 92.2 and 93.6 % (fast_hot), median ENOB 3.63 to 3.66 bits; with the bounded spare search and the descending fine taps, 90.4 and 91.6 % (tt) | model, every corner, seeds 1 and 2, `signoff sim` of 2026-12-23 (engine before the bounded spare search); tt again on the present engine | model |
+| calibrated \|DNL\| of at most 0.6 LSB, share of 500 instances (stretch) | 70.0 and 69.8 % (tt), 71.0 and 71.6 % (slow_cold), 66.4 and 67.6 % (fast_hot); with the present engine 69.8 and 70.0 % (tt) | model, every corner, seeds 1 and 2, `signoff sim` of 2026-12-23 (engine before the bounded spare search); tt again on the present engine | model |
 | trip shift after a strong decision of the other sign | 0.26 mV (tt), 0.15 mV (slow_cold), 0.38 mV (fast_hot) | cmp_memory | schematic |
 | kickback charge a decision | 0.19 fC (tt), 0.13 fC (slow_cold), 0.22 fC (fast_hot) | cmp_kick | schematic |
 | ladder T0, T80, step | 0.70249 V, 1.0975 V, 4.938 mV (tt) | ladder, tt | schematic |
@@ -158,5 +158,8 @@ the supply, so DOUT at such an input is k - 1 or k for the transition k concerne
 never an unknown value.
 
 The real-number model misses the specification's ENOB yield at every corner (section 4).
-The logic's OpenROAD flow and its rows are not built yet, and stand in `signoff/pending`
-with every other figure not yet met.
+The logic's OpenROAD flow runs outside CI (`make flow`, about an hour on two cores). Its
+one run, on the engine before the bounded spare search, routed without violations and held
+hold at both corners, but missed setup by 28.8 ns at the slow corner and drew 22.3 mW,
+because every calibration register is still clocked in normal mode. Its rows stand in
+`signoff/pending` with every other figure not yet met.
