@@ -101,6 +101,8 @@ miss the specification are listed in signoff/pending.
 | calibrated DNL | 0.39 and 0.76 LSB (tt), 0.45 and 0.75 LSB (slow_cold), 0.51 and 0.47 LSB (fast_hot) | trips, seeds 1 and 2, CI | schematic |
 | dumped trip against bisected trip | 1.67 steps (tt, seed 2; seed 1 not measured), 1.76 and 1.82 (slow_cold), 2.00 and 1.24 (fast_hot) | trips, seeds 1 and 2, CI | schematic |
 | trips figures at slow_cold with the dump on a 1 ns clock and the held level read 150 ps before the strobe | missing codes 0 and 0 (narrowest code 9.99 and 10.00 mV), calibrated DNL 0.445 and 0.469 LSB, dumped trip 1.05 and 1.10 steps, 90 calibration cycles | trips, slow_cold, seeds 1 and 2, `signoff sim` of 2026-12-23 with the enlarged strobe drivers, remeasured | schematic |
+| trips figures at fast_hot, as at slow_cold above | missing codes 0 and 0 (narrowest code 10.0 to 12.5 mV), calibrated DNL 0.70 and 0.77 LSB, dumped trip 1.35 and 1.46 steps, 90 calibration cycles | trips, fast_hot, seeds 1 and 2, `signoff sim` of 2026-12-23, engine before the bounded spare search | schematic |
+| whole circuit at tt with the bounded spare search and the descending fine taps | no missing code (narrowest code 15.0 mV), 90 calibration cycles, 1.14 mW | full, tt, `signoff sim` of 2026-12-23 | schematic |
 | decision time at 5 mV, comparator 0 (bottom tap), worse sign | 0.48 to 1.03 ns | decide with the 20 ps step limit, every corner at -40 and 85 C, `signoff sim` runs of 2026-12-23 | schematic |
 | decision time at 5 mV, comparator 63 (top tap), worse sign | 0.29 to 0.55 ns | decide with the 20 ps step limit, every corner at -40 and 85 C, `signoff sim` runs of 2026-12-23 | schematic |
 | decision time at 5 mV, comparator 0, extracted array | 1.18 and 1.35 ns (tt, 85 and -40 C), 0.90 and 0.96 ns (fast_hot, 85 and -40 C), 1.62 ns (slow_cold, 85 C); wrong side 5 mV below the trip at slow_cold and -40 C | decide in the array's configuration, 2026-12-23 | extracted |
