@@ -166,6 +166,11 @@ table below gives ngspice's accounting.
 A strobed cycle still costs about 10.5 s and a dump cycle about 1.7 s, so the run stays
 twice the 45-minute budget, and CI stays over its 60 minutes.
 
+At fast_hot the same bench (the 64 mV probe windows, seeds 1 and 2, `signoff sim` of
+2026-12-23 beside four to six other simulations) took 51 minutes of wall time and 3,070 s
+of transient CPU for 68,716 time points (seed 1), so the slow_cold runs set the length of
+the trips part of CI.
+
 ## 3 CI
 
 `.ci/run` on a clean clone of commit c267c4f with an empty HOME took 98 minutes on 8
@@ -219,8 +224,15 @@ Three benches were added to or changed in the configuration after it, each measu
 | model (block simulations, 500 instances) | 6         | 389 to 448 s                      |
 
 The model runs take about 45 minutes of one core. In `make check` they share the core that
-the six trips runs leave free with the full bench and the block benches, so CI is expected
-to grow by a few minutes beyond the trips runs' 92.
+the six trips runs leave free with the full bench and the block benches.
+
+`.ci/run` on a clean clone of commit 273ffdf with an empty HOME, on an otherwise idle
+machine, took 70.9 minutes (28,113 s of user CPU) on 2026-12-23: the whole circuit's spec
+part 3,305 s with the trips runs, the full bench, the decide runs and the model runs
+beside them, its faults 921 s, and the array's configuration beside them (spec 2,332 s).
+The trips runs ended within about 55 minutes, against 92 minutes at slow_cold beside other
+work, so the earlier trips times were set largely by the load on the machine. CI is still
+over its 60 minutes.
 
 ## 4 Accuracy of the truncation tolerance
 
