@@ -12,7 +12,7 @@ VVP     := build/rtl/venrank_cosim.vvp
 GDS     := build/layout/venrank_array.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-plot full full250 trips cost crossings model synth-check logic-compare flow test check clean
+.PHONY: all rtl layout layout-plot full full250 trips cost crossings model synth-check logic-compare flow plots test check clean
 
 # whole circuit at typical
 all: full
@@ -86,6 +86,15 @@ SETS ?= 3000
 # the logic's stock OpenROAD flow, outside CI (about an hour on two cores)
 flow:
 	NUM_CORES=2 $(PYTHON) flow/run_flow.py
+
+# datasheet plots from the trips and model runs that make check leaves, at the
+# corners and seeds of the datasheet (the worst calibrated DNL and ENOB yield)
+PLOT_RUNS ?= build/signoff/venrank/spec
+PLOT_RUN  ?= make check of commit $(shell git rev-parse --short HEAD)
+plots:
+	$(PYTHON) -m meas.plots --trips $(PLOT_RUNS)/trips/fast_hot_sample_1 --trips-vdd 1.89 \
+		--trips-label "fast_hot, seed 1, schematic array, $(PLOT_RUN)" \
+		--model $(PLOT_RUNS)/model/slow_cold_sample_2 --model-label "model, slow_cold, seed 2, $(PLOT_RUN)" --out doc
 
 # what CI runs
 test: rtl

@@ -85,6 +85,7 @@ run what CI does not.
 | `make model` | 500 instances of the real-number model on the placeholder case, on two cores and outside signoff, printing the ENOB and DNL yields (`MODEL_CASE` picks the parameter file) |
 | `make layout-plot` | the layout picture in `doc/` |
 | `make synth-check` | a synthesis of the engine at ss, -40 C and 1.60 V, printing its setup and hold slack at 200 MHz with an ideal clock and no wires |
+| `make plots` | the datasheet's DNL and ENOB plots from the trips and model runs that `make check` leaves (`PLOT_RUNS`, `PLOT_RUN` names the run) |
 | `make flow` | the logic's stock OpenROAD flow (sky130hd, slow and fast corners, 5% derate) on two cores, printing route violations, setup and hold slack and logic power |
 | `make logic-compare` | the engine against the unbounded engine and select wrapper of commit 9cd91a8 on random trip sets (`SETS`), and the select beside the logic testbench |
 

@@ -120,6 +120,17 @@ miss the specification are listed in signoff/pending.
 The block benches at the crossings of supply, process and passives are given in the
 crossings note.
 
+The first plot below gives the DNL of every inner code before and after calibration at the
+corner and seed with the worst calibrated DNL of the CI run (fast_hot, seed 1, schematic
+array). Before calibration the nominal comparators' dumped trip codes give the DNL at 5 mV
+resolution, and after it the bisected transition levels do. The second gives the ENOB of
+the 500 model instances at the corner and seed with the lowest ENOB yield (slow_cold,
+seed 2). Both are drawn by `make plots` from the run folders that `make check` leaves.
+
+![DNL before and after calibration, fast_hot, seed 1](plot_dnl.png)
+
+![ENOB of 500 model instances, slow_cold, seed 2](plot_enob.png)
+
 ## 5 Limitations
 
 The comparator's lvt input pair is W 1.26 um, L 0.35 um rather than the minimum size. At
