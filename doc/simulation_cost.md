@@ -171,6 +171,14 @@ At fast_hot the same bench (the 64 mV probe windows, seeds 1 and 2, `signoff sim
 of transient CPU for 68,716 time points (seed 1), so the slow_cold runs set the length of
 the trips part of CI.
 
+`make cost` on 2026-12-24, on the present engine and decoder with nothing else running on
+the machine, gave 5.55 s and 133.2 time points a strobed cycle at slow_cold, against
+10.76 s and 132.7 points beside six other simulations on 2026-12-23. The time points are the
+same, so half of the earlier CPU time a cycle came from the load on the machine (memory and
+cache shared by eight ngspice processes), and every figure of this record taken beside
+other simulations overstates the cost of a cycle by up to that factor. In CI the six trips
+runs share the machine in the same way.
+
 ## 3 CI
 
 `.ci/run` on a clean clone of commit c267c4f with an empty HOME took 98 minutes on 8
