@@ -54,10 +54,10 @@ figure is taken on the array's schematic (see the limitations in the datasheet).
 |---|---|---|---|
 | missing codes, tt without mismatch | 0 (narrowest code 15.0 mV) | full, tt, CI | schematic |
 | calibration time, tt | 90 cycles (446 ns) | full, tt, CI | schematic |
-| power, normal mode, 200 MS/s, ladder included, logic excluded | 1.14 mW | full, tt, CI | schematic |
-| logic power, normal-mode workload, tt | 2.58 mW (budget 0.6 mW) | flow (`make flow`), commit 35509c1, 2026-12-24 | routed logic, extracted wires |
-| missing codes with mismatch | 0 at every corner and seed | trips, every corner, seeds 1 and 2, CI | schematic |
-| calibrated DNL | 0.37 and 0.89 LSB (tt), 0.51 and 0.62 LSB (slow_cold), 0.96 and 0.63 LSB (fast_hot) | trips, seeds 1 and 2, CI | schematic |
+| power, normal mode, 200 MS/s, ladder included, logic excluded | 1.14 mW on the array's schematic, to which the drawn array's wiring adds | full, tt, CI | schematic |
+| logic power, normal-mode workload, tt | 2.58 mW (budget 0.6 mW), so the macro draws about 3.7 mW (1.14 + 2.58 mW) and misses the specification's 2 mW at typical | flow (`make flow`), commit 35509c1, 2026-12-24 | routed logic, extracted wires |
+| missing codes with mismatch | 0 at every corner and seed on the array's schematic only; the extracted array misses code 15 (datasheet, section 5) | trips, every corner, seeds 1 and 2, CI | schematic |
+| calibrated DNL | 0.37 and 0.89 LSB (tt), 0.51 and 0.62 LSB (slow_cold), 0.96 and 0.63 LSB (fast_hot) on the array's schematic only; fails with the extracted array, which misses code 15 | trips, seeds 1 and 2, CI | schematic |
 | dumped trip against bisected trip | 1.10 and 0.69 steps (tt), 0.73 and 1.44 (slow_cold), 0.93 and 1.95 (fast_hot) | trips, seeds 1 and 2, CI | schematic |
 | decision time at 5 mV, comparator 0 (bottom tap), worse sign | 0.48 to 1.03 ns | decide, every corner at -40 and 85 C, CI | schematic |
 | decision time at 5 mV, comparator 0, extracted array | 1.17 and 1.34 ns (tt, 85 and -40 C), 0.89 and 0.96 ns (fast_hot), 1.60 ns (slow_cold, 85 C); wrong side 5 mV below the trip at slow_cold and -40 C | decide in the array's configuration, fourth layout pass, 2026-12-24 | extracted |

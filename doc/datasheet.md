@@ -94,12 +94,12 @@ miss the specification are listed in signoff/pending.
 | missing codes, tt without mismatch | 0 (narrowest code 15.0 mV) | full, tt, CI | schematic |
 | calibration time, tt | 90 cycles (446 ns) | full, tt, CI | schematic |
 | CAL_FLAG after calibration, tt | low | full, tt, CI | schematic |
-| power, normal mode, 200 MS/s, ladder included, logic excluded | 1.14 mW | full, tt, CI | schematic |
-| logic power, normal-mode workload, tt | 2.58 mW (budget 0.6 mW) | flow (`make flow`), commit 35509c1, 2026-12-24 | routed logic, extracted wires |
-| missing codes with mismatch | 0 at every corner and seed | trips, every corner, seeds 1 and 2, CI | schematic |
+| power, normal mode, 200 MS/s, ladder included, logic excluded | 1.14 mW on the array's schematic, to which the drawn array's wiring adds | full, tt, CI | schematic |
+| logic power, normal-mode workload, tt | 2.58 mW (budget 0.6 mW), so the macro draws about 3.7 mW (1.14 + 2.58 mW) and misses the specification's 2 mW at typical | flow (`make flow`), commit 35509c1, 2026-12-24 | routed logic, extracted wires |
+| missing codes with mismatch | 0 at every corner and seed on the array's schematic only; the extracted array misses code 15 (section 5) | trips, every corner, seeds 1 and 2, CI | schematic |
 | narrowest code with mismatch | 12.5 and 10.0 mV (tt), 10.0 and 12.5 mV (slow_cold), 5.0 and 12.5 mV (fast_hot) | trips, seeds 1 and 2, CI | schematic |
 | calibration time to SDO_EN with mismatch | 90 cycles at every corner and seed | trips, CI | schematic |
-| calibrated DNL | 0.37 and 0.89 LSB (tt), 0.51 and 0.62 LSB (slow_cold), 0.96 and 0.63 LSB (fast_hot) | trips, seeds 1 and 2, CI | schematic |
+| calibrated DNL | 0.37 and 0.89 LSB (tt), 0.51 and 0.62 LSB (slow_cold), 0.96 and 0.63 LSB (fast_hot) on the array's schematic only; fails with the extracted array, which misses code 15 | trips, seeds 1 and 2, CI | schematic |
 | dumped trip against bisected trip | 1.10 and 0.69 steps (tt), 0.73 and 1.44 (slow_cold), 0.93 and 1.95 (fast_hot) | trips, seeds 1 and 2, CI | schematic |
 | decision time at 5 mV, comparator 0 (bottom tap), worse sign | 0.48 to 1.03 ns | decide, every corner at -40 and 85 C, CI | schematic |
 | decision time at 5 mV, comparator 63 (top tap), worse sign | 0.29 to 0.55 ns | decide, every corner at -40 and 85 C, CI | schematic |
@@ -149,8 +149,18 @@ tt and fast_hot, takes 1.60 ns at slow_cold and 85 C, and at slow_cold and -40 C
 comparator 0 is still on the wrong side 5 mV below its trip at the capture. Most of the
 excess at slow_cold lies in the comparator core's own wiring, the latch nodes above all,
 rather than in the strobe tree (design failure note "Extracted array too slow at the
-bottom tap", fourth pass). Every whole-circuit figure is therefore still taken on the
-array's schematic, which no longer carries wire loads.
+bottom tap", fourth pass).
+
+With the extracted array in the whole circuit, calibration leaves code 15 without a
+comparator and raises CAL_FLAG at every corner, so code 15 is missing and the
+specification's missing-code row fails there, and the DNL row with it. The extraction
+couples VS to each comparator's internal strobe node by 0.94 fF, 59.9 fF over the array
+(`signoff run --only pex` on commit e8026ea), which the schematic lacks. When 64
+comparators are strobed in calibration, the strobe's rise lifts the held input through this
+wiring, and the kickback neutralisers, sized on the schematic, do not cancel it (design
+failure note "Strobe wiring lifts the held input in the extracted array"). Every
+whole-circuit figure in section 4 is therefore taken on the array's schematic, which no
+longer carries wire loads.
 
 The comparators' kickback in the first 100 ps of a decision moves the held input by more
 with 64 comparators strobed (calibration) than with 15 (conversion). Bisection of one trip
@@ -171,10 +181,17 @@ just before the capture on the CLK fall. The engine's input bridge reads Q again
 the supply, so DOUT at such an input is k - 1 or k for the transition k concerned, and
 never an unknown value.
 
+The macro misses the specification's 2 mW at typical once the engine is counted. The
+analog part draws 1.14 mW in normal mode at 200 MS/s, ladder included (full, tt, CI), on
+the array's schematic, to which the drawn array's wiring adds. The routed engine draws
+2.58 mW on the normal-mode workload (flow run of 2026-12-24, commit 35509c1, extracted
+wires), down from 22.3 mW before its calibration and dump registers were clock-gated. The
+macro therefore draws about 3.7 mW. The power row of the signoff configuration reads the
+analog part alone, because the engine runs in d_cosim.
+
 The real-number model misses the specification's ENOB yield at every corner (section 4).
 The logic's OpenROAD flow runs outside CI (`make flow`, about 25 minutes on two cores).
 Its run on the present engine, whose calibration and dump registers are clock-gated in
-normal mode, routed without violations and drew 2.58 mW (22.3 mW before the gates), but
-missed setup by 2.42 ns and hold by 0.30 ns at the slow corner (flow run of 2026-12-24,
-commit 35509c1, extracted wires). Its rows stand in `signoff/pending` with every other
-figure not yet met.
+normal mode, routed without violations, but missed setup by 2.42 ns and hold by 0.30 ns
+at the slow corner (flow run of 2026-12-24, commit 35509c1, extracted wires). Its rows
+stand in `signoff/pending` with every other figure not yet met.
