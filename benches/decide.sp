@@ -157,15 +157,17 @@ xhold    inp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=49.6
 * cycle 1 tests comparator 63 at level63. The transient pauses at each capture
 * (the CLK falls at 3 and 8 ns into the step), reads Q, sets the next levels
 * and resumes, so a single operating point serves the whole run and every
-* comparator sees the cycle history of normal operation. Steps 12 to 16 time
-* both signs of both comparators 5 mV from their trips and take the energy of
-* a steady cycle with 64 and with 15 enabled.
+* comparator sees the cycle history of normal operation. Eight steps bisect
+* the 300 mV brackets to 1.2 mV, an error of at most 0.6 mV against the 5 mV
+* overdrive. Steps 8 and 9 time both signs of both comparators 5 mV from their
+* trips, and the steady cycles after them give the energy of a cycle with 64
+* and with 15 enabled.
 * Measures print to /dev/null so that only the figures at the end are printed.
 .control
 save clk clks clkc q0 q1 q63 vpwr xarray.op0 xarray.on0 xarray.op63 xarray.on63
 save xarray.xc0.clk xarray.xc1.clk xarray.xc31.clk xarray.xc63.clk varr#branch
 
-let steps    = 12
+let steps    = 8
 let lo       = vector(2)
 let hi       = vector(2)
 let lo[0]    = 0.59
@@ -209,15 +211,15 @@ while step < steps
   let step = step + 1
 end
 let k = 2*steps
-let pauses[k] = 123n
+let pauses[k] = 83n
 let k = k + 1
-let pauses[k] = 128n
+let pauses[k] = 88n
 let k = k + 1
-let pauses[k] = 133n
+let pauses[k] = 93n
 let k = k + 1
-let pauses[k] = 138n
+let pauses[k] = 98n
 let k = k + 1
-let pauses[k] = 163.5n
+let pauses[k] = 113.5n
 let pauses = pauses - 10p
 let count = 0
 while count < length(pauses)
@@ -232,7 +234,7 @@ alter vlevel0 dc = level
 let level = (lo[1] + hi[1])/2
 alter vlevel63 dc = level
 
-tran 50p 176n 0 200p
+tran 50p 121n 0 200p
 
 * bisection
 let step = 0
@@ -298,10 +300,10 @@ echo "unresolved test decisions: $&unresolved"
 * Each comparator is timed at 5 mV on either side of its trip, and every timed
 * decision follows a decision of the other sign in the cycle before, the case
 * in which a residue on dp and dn slows it most. The input sequence is:
-*   step 12 cycle 0  trip0 - 5 mV    comparator 0 low after a high
-*   step 12 cycle 1  trip0 + 5 mV    comparator 0 high after a low
-*   step 13 cycle 0  trip63 + 5 mV   comparator 63 high after a low
-*   step 13 cycle 1  trip63 - 5 mV   comparator 63 low after a high
+*   step 8 cycle 0   trip0 - 5 mV    comparator 0 low after a high
+*   step 8 cycle 1   trip0 + 5 mV    comparator 0 high after a low
+*   step 9 cycle 0   trip63 + 5 mV   comparator 63 high after a low
+*   step 9 cycle 1   trip63 - 5 mV   comparator 63 low after a high
 * Each capture is checked, and Q0 and Q63 each rise from low in one of them.
 let expected = vector(4)
 let expected[0] = 0
@@ -350,8 +352,9 @@ while timed < 4
   let timed = timed + 1
 end
 
-* steps 15 and 16 at a steady 0.90 V input with 64 enabled, then with 15
-* enabled from the reset phase at 163.5 ns
+* a steady 0.90 V input from 98 ns: the second steady cycle (105.5 ns) gives
+* the energy with 64 enabled, and the first cycle after the 49 are disabled in
+* the reset phase at 113.5 ns gives it with 15 enabled
 let last = length(time) - 1
 if abs(time[last] - pauses[count]) > 1e-12
   echo "error: the transient passed over a pause"
@@ -375,19 +378,19 @@ let strobe31   = -1
 let strobe63   = -1
 let rail = v(vpwr)[0]
 let half = rail/2
-meas tran tlowbelow  trig v(clkc) val=$&half td=120n rise=1 targ v(xarray.on0)  val=$&half td=120n rise=1 > /dev/null
-meas tran tlowabove  trig v(clkc) val=$&half td=125n rise=1 targ v(xarray.op0)  val=$&half td=125n rise=1 > /dev/null
-meas tran thighabove trig v(clkc) val=$&half td=130n rise=1 targ v(xarray.op63) val=$&half td=130n rise=1 > /dev/null
-meas tran thighbelow trig v(clkc) val=$&half td=135n rise=1 targ v(xarray.on63) val=$&half td=135n rise=1 > /dev/null
-meas tran tqlow  trig v(clkc) val=$&half td=125n rise=1 targ v(q0)  val=$&half td=125n rise=1 > /dev/null
-meas tran tqhigh trig v(clkc) val=$&half td=130n rise=1 targ v(q63) val=$&half td=130n rise=1 > /dev/null
-meas tran tclkc  trig v(clk) val=$&half td=120n rise=1 targ v(clkc) val=$&half td=120n rise=1 > /dev/null
-meas tran tclks  trig v(clk) val=$&half td=120n rise=1 targ v(clks) val=$&half td=120n rise=1 > /dev/null
-meas tran strobe0  when v(xarray.xc0.clk)=$&half td=120n rise=1 > /dev/null
-meas tran strobe31 when v(xarray.xc31.clk)=$&half td=120n rise=1 > /dev/null
-meas tran strobe63 when v(xarray.xc63.clk)=$&half td=120n rise=1 > /dev/null
-meas tran charge64 integ i(varr) from=155.5n to=160.5n > /dev/null
-meas tran charge15 integ i(varr) from=170.5n to=175.5n > /dev/null
+meas tran tlowbelow  trig v(clkc) val=$&half td=80n rise=1 targ v(xarray.on0)  val=$&half td=80n rise=1 > /dev/null
+meas tran tlowabove  trig v(clkc) val=$&half td=85n rise=1 targ v(xarray.op0)  val=$&half td=85n rise=1 > /dev/null
+meas tran thighabove trig v(clkc) val=$&half td=90n rise=1 targ v(xarray.op63) val=$&half td=90n rise=1 > /dev/null
+meas tran thighbelow trig v(clkc) val=$&half td=95n rise=1 targ v(xarray.on63) val=$&half td=95n rise=1 > /dev/null
+meas tran tqlow  trig v(clkc) val=$&half td=85n rise=1 targ v(q0)  val=$&half td=85n rise=1 > /dev/null
+meas tran tqhigh trig v(clkc) val=$&half td=90n rise=1 targ v(q63) val=$&half td=90n rise=1 > /dev/null
+meas tran tclkc  trig v(clk) val=$&half td=80n rise=1 targ v(clkc) val=$&half td=80n rise=1 > /dev/null
+meas tran tclks  trig v(clk) val=$&half td=80n rise=1 targ v(clks) val=$&half td=80n rise=1 > /dev/null
+meas tran strobe0  when v(xarray.xc0.clk)=$&half td=80n rise=1 > /dev/null
+meas tran strobe31 when v(xarray.xc31.clk)=$&half td=80n rise=1 > /dev/null
+meas tran strobe63 when v(xarray.xc63.clk)=$&half td=80n rise=1 > /dev/null
+meas tran charge64 integ i(varr) from=105.5n to=110.5n > /dev/null
+meas tran charge15 integ i(varr) from=115.5n to=120.5n > /dev/null
 
 let times = vector(11)
 let times[0]  = tlowbelow
@@ -419,9 +422,9 @@ if vecmax(edges) > 2.4e-9
 end
 
 * a disabled comparator takes no strobe and its Q holds
-meas tran disabled_strobe max v(xarray.xc1.clk) from=164n to=176n > /dev/null
-meas tran disabled_q_max  max v(q1)             from=164n to=176n > /dev/null
-meas tran disabled_q_min  min v(q1)             from=164n to=176n > /dev/null
+meas tran disabled_strobe max v(xarray.xc1.clk) from=114n to=121n > /dev/null
+meas tran disabled_q_max  max v(q1)             from=114n to=121n > /dev/null
+meas tran disabled_q_min  min v(q1)             from=114n to=121n > /dev/null
 if (disabled_strobe > 0.1*rail) | (disabled_q_max - disabled_q_min > 0.1*rail)
   echo "error: comparator 1 is disabled but its strobe rose or its Q moved"
   quit 1

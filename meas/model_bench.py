@@ -358,7 +358,10 @@ def main(argv=None):
     try:
         if arguments.measure:
             header, netlist, workdir, vdd = corner_environment()
-            measured, extra, cpu_parts = model_blocks.measure(os.path.join(workdir, "blocks"), header, netlist, vdd)
+            measured, extra, cpu_parts, made_in = model_blocks.measure_shared(os.path.join(workdir, "blocks"),
+                                                                             header, netlist, vdd)
+            if made_in != os.path.abspath(workdir):
+                print(f"note: the block simulations of this corner and seed are those of the run in {made_in}")
             case = measured_case(arguments.measure, measured, extra["offset_sigma_mv"],
                                  os.path.join(workdir, "model_case.json"))
         else:

@@ -1,10 +1,14 @@
 # ------------------------------------------------------------------------------
 # model_blocks.py  block simulations that give the model's parameters
 # ------------------------------------------------------------------------------
+import hashlib
+import json
 import math
 import os
 import resource
+import shutil
 import subprocess
+import tempfile
 
 import numpy as np
 
@@ -583,3 +587,64 @@ def measure(workdir, header, netlist, vdd):
     for overdrive, decision in zip(timed, decisions):
         extra[f"decision_{'above' if overdrive > 0 else 'below'}_{1e3 * abs(overdrive):.0f}mv_ns"] = 1e9 * decision
     return model, extra, cpu
+
+
+# ==============================================================================
+# Results shared between the benches of one corner and seed
+# ==============================================================================
+# The trips bench and the model bench both need every block simulation of their
+# corner and seed. The first run to finish them files its results under a digest
+# of all that they read, and a later run with the same digest takes those
+# results in place of simulating again.
+SHARED = os.path.join(ROOT, "build", "model_blocks")
+SHARED_INPUTS = [os.path.join(ROOT, "spice", "venrank_array.sp"),
+                 os.path.join(ROOT, "benches", "venrank_array_split.sp"),
+                 os.path.join(ROOT, "meas", "model_blocks.py"),
+                 os.path.join(ROOT, "meas", "wave.py")]
+
+
+def inputs_digest(header, netlist, inputs=None):
+    """Digest of the corner's header, the cells without the netlist's title comment, and the files the decks read."""
+    digest = hashlib.sha256()
+    try:
+        for path in [header, netlist] + list(SHARED_INPUTS if inputs is None else inputs):
+            with open(path) as handle:
+                lines = handle.read().splitlines()
+            if path == netlist and lines and lines[0].startswith("* The cells of bench"):
+                lines = lines[1:]
+            digest.update(os.path.basename(path).encode() + b"\0" + "\n".join(lines).encode() + b"\0")
+    except OSError as error:
+        raise MeasurementError(f"an input of the block simulations can't be read: {error}") from None
+    return digest.hexdigest()[:24]
+
+
+def measure_shared(workdir, header, netlist, vdd, shared=SHARED):
+    """measure(), or the filed results of an earlier run with the same inputs.
+
+    Returns the model parameters, the other figures, the CPU seconds of this
+    run's simulations (none where the results were taken) and the folder of the
+    run that made them.
+    """
+    entry = os.path.join(shared, inputs_digest(header, netlist))
+    filed = os.path.join(entry, "result.json")
+    if os.path.isfile(filed):
+        try:
+            with open(filed) as handle:
+                result = json.load(handle)
+            model, extra, made_in = result["model"], result["extra"], result["made_in"]
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise MeasurementError(f"filed block results {filed} can't be read: {error}") from None
+        shutil.copytree(os.path.join(entry, "blocks"), workdir, dirs_exist_ok=True)
+        return model, extra, {}, made_in
+    model, extra, cpu = measure(workdir, header, netlist, vdd)
+    os.makedirs(shared, exist_ok=True)
+    staging = tempfile.mkdtemp(prefix="filing-", dir=shared)
+    shutil.copytree(workdir, os.path.join(staging, "blocks"))
+    made_in = os.path.dirname(os.path.abspath(workdir))
+    with open(os.path.join(staging, "result.json"), "w") as handle:
+        json.dump({"model": model, "extra": extra, "made_in": made_in}, handle, indent=1)
+    try:
+        os.rename(staging, entry)
+    except OSError:
+        shutil.rmtree(staging, ignore_errors=True)  # another run filed the same results first
+    return model, extra, cpu, made_in

@@ -30,28 +30,32 @@ WIDEST_BRACKET = trips_bench.WIDEST_BRACKET
 # Deck
 # ==============================================================================
 
-def level_search(deck_text):
-    """Tests a level and the bracket of level 1 and its pitch, read from the deck's phase 5."""
-    found = {}
-    patterns = {
-        "level_tests": r"^\s*let\s+level_tests\s*=\s*(\d+)\s*$",
-        "low":         r"^\s*let\s+llo\[c\]\s*=\s*([0-9.]+)\s*\+\s*([0-9.]+)\*c\s*$",
-        "high":        r"^\s*let\s+lhi\[c\]\s*=\s*([0-9.]+)\s*\+\s*([0-9.]+)\*c\s*$",
-    }
-    for name, pattern in patterns.items():
-        matches = re.findall(pattern, deck_text, re.MULTILINE)
-        if len(matches) != 1:
-            raise MeasurementError(f"the trips deck holds {len(matches)} lines for the level search's {name}, not one")
-        found[name] = matches[0]
-    tests = int(found["level_tests"])
-    low_start, low_pitch = (float(value) for value in found["low"])
-    high_start, high_pitch = (float(value) for value in found["high"])
-    if tests % LEVELS or tests == 0:
-        raise MeasurementError(f"{tests} level tests do not share out over {LEVELS} levels")
-    if low_pitch != high_pitch or high_start <= low_start:
-        raise MeasurementError("the level brackets of the trips deck do not move together or do not rise")
-    return {"tests": tests // LEVELS, "start_v": low_start,
-            "pitch_mv": 1e3 * low_pitch, "bracket_mv": 1e3 * (high_start - low_start)}
+# The model instance bisects each level on DOUT over 60 mV either side of V_k,
+# eight rounds, to 0.47 mV. The agreement compares the levels found, not the
+# searches that found them.
+MODEL_SEARCH = {"tests": 8, "start_v": 0.700, "pitch_mv": 20.0, "bracket_mv": 120.0}
+
+
+# The deck runs as two parts side by side, on the same netlist and so the same
+# mismatch draw: the probes alone in reset, and the rest with no probes and an
+# early reset release. Each part is the deck with these lines changed.
+PARTS = {
+    "probes": [("let probes_only  = 0", "let probes_only  = 1")],
+    "rest":   [("let probe_tests  = 56", "let probe_tests  = 0"),
+               (".param release_phase = 64.25", ".param release_phase = 8.25"),
+               ("let release_phase = 64.25", "let release_phase = 8.25")],
+}
+PROBES_FOLDER = "probes"
+
+
+def part_deck(text, part):
+    """The run deck of one part: the deck's text with that part's lines changed, each found once."""
+    for old, new in PARTS[part]:
+        found = len(re.findall(rf"^{re.escape(old)}$", text, re.MULTILINE))
+        if found != 1:
+            raise MeasurementError(f"the trips deck holds the line {old!r} {found} times, not once")
+        text = re.sub(rf"^{re.escape(old)}$", new, text, flags=re.MULTILINE)
+    return text
 
 
 def _inline(path, seen):
@@ -211,36 +215,56 @@ def recorded(trips_folder, model_folder, seed, out):
     """The model side against a recorded trips run and the block simulations of the model bench's run."""
     os.makedirs(out, exist_ok=True)
     vdd = header_vdd(os.path.join(model_folder, "header.spice"))
-    with open(DECK) as handle:
-        search = level_search(handle.read())
-    figures, notes = trips_bench.report(trips_folder, vdd)
+    search = MODEL_SEARCH
+    probes_folder = os.path.join(trips_folder, PROBES_FOLDER)
+    figures, notes = trips_bench.report(trips_folder, vdd, probes_folder if os.path.isdir(probes_folder) else None)
     model, bench = model_bench.load_parameters(os.path.join(model_folder, "model_case.json"))
     found = agreement(out, os.path.join(model_folder, "blocks"), model, bench["offset_sigma"], seed, search, figures)
     return figures, notes, found
 
 
-def live():
-    """Trips deck on ngspice, the model's block simulations beside it, then the post and the model."""
-    header, netlist, folder, vdd, seed = environment()
-    with open(DECK) as handle:
-        search = level_search(handle.read())
-    text, image = assemble(DECK, header, netlist)
+def run_part(folder, text, image):
+    """Runs one part of the deck in its own folder and returns its checked log."""
+    os.makedirs(folder, exist_ok=True)
     process, log = start_deck(folder, text, image)
+    status = process.wait()
+    log.close()
+    return model_blocks.checked_log(f"trips part in {folder}", os.path.join(folder, "run.log"), status)
 
+
+def live():
+    """The trips deck's two parts on ngspice, then the post and the model.
+
+    The rest of the deck runs in the run folder. Beside it, one after the other
+    in a second process, run the probes (in the folder probes) and the model's
+    block simulations (in the folder blocks).
+    """
+    header, netlist, folder, vdd, seed = environment()
+    search = MODEL_SEARCH
+    text, image = assemble(DECK, header, netlist)
+    rest, probes = part_deck(text, "rest"), part_deck(text, "probes")
+    process, log = start_deck(folder, rest, image)
+
+    probes_folder = os.path.join(folder, PROBES_FOLDER)
     blocks_folder = os.path.join(folder, "blocks")
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-    blocks = pool.submit(model_blocks.measure, blocks_folder, header, netlist, vdd)
+    probed = pool.submit(run_part, probes_folder, probes, image)
+    blocks = pool.submit(model_blocks.measure_shared, blocks_folder, header, netlist, vdd)
     status = process.wait()
     log.close()
 
     figures, notes, found, failed = {}, [], {}, []
     try:
+        probed.result()
+    except (MeasurementError, OSError) as error:
+        failed.append(f"trips probes: {error}")
+    try:
         model_blocks.checked_log("trips", os.path.join(folder, "run.log"), status)
-        figures, notes = trips_bench.report(folder, vdd)
-    except MeasurementError as error:
+        figures, notes = trips_bench.report(folder, vdd, probes_folder)
+    except (MeasurementError, OSError) as error:
         failed.append(f"trips: {error}")
     try:
-        measured, extra, cpu = blocks.result()
+        measured, extra, cpu, _ = blocks.result()
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         found = agreement(folder, blocks_folder, measured, extra["offset_sigma_mv"], seed, search, figures)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -289,7 +289,7 @@ def _test_log(tmp_path, rows):
 
 def _full_log():
     rows, time = [], 3.5e-8
-    for phase, count, period in ((1, 64, 8), (5, 120, 15), (6, 135, 1000)):
+    for phase, count, period in ((1, 56, 8), (6, 135, 1000), (5, 30, 15)):
         for test in range(count):
             rows.append(f"{time:.6g} {phase} {test % period} 0.9")
             time += 5e-9
@@ -298,16 +298,28 @@ def _full_log():
 
 def test_test_log_known_answer(tmp_path):
     set_at, phase, index = trips_bench.read_tests(_test_log(tmp_path, _full_log()))
-    assert len(set_at) == 319
+    assert len(set_at) == 221
     assert set_at[0] == pytest.approx(3.5e-8)
-    assert phase[63] == 1 and phase[64] == 5 and phase[-1] == 6
-    assert index[9] == 1 and index[64 + 16] == 1 and index[-1] == 134
+    assert phase[55] == 1 and phase[56] == 6 and phase[191] == 5 and phase[-1] == 5
+    assert index[9] == 1 and index[56 + 134] == 134 and index[191 + 16] == 1 and index[-1] == 14
 
 
 def test_test_log_reads_upper_case_exponents(tmp_path):
     rows = [row.replace("e-", "E-") for row in _full_log()]
     set_at, _, _ = trips_bench.read_tests(_test_log(tmp_path, rows))
     assert set_at[1] == pytest.approx(4.0e-8)
+
+
+def test_test_log_of_each_part(tmp_path):
+    rows = _full_log()
+    _, phase, _ = trips_bench.read_tests(_test_log(tmp_path, rows[:56]), trips_bench.PROBE_COUNTS)
+    assert set(phase) == {1}
+    _, phase, _ = trips_bench.read_tests(_test_log(tmp_path, rows[56:]), trips_bench.REST_COUNTS)
+    assert list(phase).count(6) == 135 and list(phase).count(5) == 30
+    with pytest.raises(MeasurementError):
+        trips_bench.read_tests(_test_log(tmp_path, rows), trips_bench.REST_COUNTS)
+    with pytest.raises(MeasurementError):
+        trips_bench.read_tests(_test_log(tmp_path, rows[1:56]), trips_bench.PROBE_COUNTS)
 
 
 @pytest.mark.parametrize("damage", ["drop", "garble", "short", "backwards"])

@@ -255,3 +255,72 @@ def test_measure_without_the_signoff_run_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main(["--measure", os.path.join(ROOT, "benches", "model_settings.json")]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# block results shared between the benches of one corner and seed
+# ------------------------------------------------------------------------------
+def shared_inputs(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt sample 1\n.option seed=1\n.temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench trips\n.subckt a x\n.ends a\n")
+    extra = tmp_path / "array.sp"
+    extra.write_text(".subckt array y\n.ends array\n")
+    return header, netlist, [str(extra)]
+
+
+def test_digest_ignores_the_bench_title_and_sees_every_input(tmp_path):
+    header, netlist, inputs = shared_inputs(tmp_path)
+    first = model_blocks.inputs_digest(str(header), str(netlist), inputs)
+    netlist.write_text(netlist.read_text().replace("bench trips", "bench model"))
+    assert model_blocks.inputs_digest(str(header), str(netlist), inputs) == first
+    for path, old, new in ((header, "seed=1", "seed=2"), (netlist, ".ends a", ".ends  a"),
+                           (tmp_path / "array.sp", "y", "z")):
+        text = path.read_text()
+        path.write_text(text.replace(old, new))
+        assert model_blocks.inputs_digest(str(header), str(netlist), inputs) != first
+        path.write_text(text)
+
+
+def test_digest_of_a_missing_input_fails(tmp_path):
+    header, netlist, inputs = shared_inputs(tmp_path)
+    with pytest.raises(MeasurementError):
+        model_blocks.inputs_digest(str(header), str(tmp_path / "absent.spice"), inputs)
+
+
+def test_shared_results_are_filed_once_and_taken_by_a_later_run(tmp_path, monkeypatch):
+    header, netlist, inputs = shared_inputs(tmp_path)
+    monkeypatch.setattr(model_blocks, "SHARED_INPUTS", inputs)
+    calls = []
+
+    def measure(workdir, header_path, netlist_path, vdd):
+        calls.append(workdir)
+        os.makedirs(workdir, exist_ok=True)
+        (tmp_path / os.path.relpath(workdir, tmp_path) / "offsets.log").write_text("trip 0 0.74 0.74\n")
+        return {"tap_low": 0.7022}, {"offset_sigma_mv": 12.5, "unresolved_decisions": 0}, {"offsets": 3.0}
+
+    monkeypatch.setattr(model_blocks, "measure", measure)
+    shared = str(tmp_path / "shared")
+    first = model_blocks.measure_shared(str(tmp_path / "trips" / "blocks"), str(header), str(netlist), 1.8, shared)
+    assert first == ({"tap_low": 0.7022}, {"offset_sigma_mv": 12.5, "unresolved_decisions": 0}, {"offsets": 3.0},
+                     str(tmp_path / "trips"))
+    later = model_blocks.measure_shared(str(tmp_path / "model" / "blocks"), str(header), str(netlist), 1.8, shared)
+    assert len(calls) == 1
+    assert later == ({"tap_low": 0.7022}, {"offset_sigma_mv": 12.5, "unresolved_decisions": 0}, {},
+                     str(tmp_path / "trips"))
+    assert (tmp_path / "model" / "blocks" / "offsets.log").read_text() == "trip 0 0.74 0.74\n"
+    header.write_text(header.read_text().replace("seed=1", "seed=2"))
+    model_blocks.measure_shared(str(tmp_path / "other" / "blocks"), str(header), str(netlist), 1.8, shared)
+    assert len(calls) == 2
+
+
+def test_garbled_shared_results_fail(tmp_path, monkeypatch):
+    header, netlist, inputs = shared_inputs(tmp_path)
+    monkeypatch.setattr(model_blocks, "SHARED_INPUTS", inputs)
+    entry = tmp_path / "shared" / model_blocks.inputs_digest(str(header), str(netlist), inputs)
+    (entry / "blocks").mkdir(parents=True)
+    (entry / "result.json").write_text('{"model": {}, "extra": ')
+    with pytest.raises(MeasurementError):
+        model_blocks.measure_shared(str(tmp_path / "model" / "blocks"), str(header), str(netlist), 1.8,
+                                    str(tmp_path / "shared"))

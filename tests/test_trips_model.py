@@ -21,25 +21,33 @@ IDEAL = np.array([TAPS[8 + 4 * code] for code in range(1, 16)])
 # ------------------------------------------------------------------------------
 # deck assembly
 # ------------------------------------------------------------------------------
-def test_level_search_of_the_trips_deck():
+def test_model_search_closes_inside_the_widest_bracket():
+    search = trips_model.MODEL_SEARCH
+    assert search["bracket_mv"] / 2 ** search["tests"] < 1e3 * trips_model.WIDEST_BRACKET
+
+
+def test_parts_of_the_trips_deck_change_one_line_each():
     with open(trips_model.DECK) as handle:
-        search = trips_model.level_search(handle.read())
-    assert search == {"tests": 8, "start_v": pytest.approx(0.700), "pitch_mv": pytest.approx(20.0),
-                      "bracket_mv": pytest.approx(120.0)}
+        text = handle.read()
+    probes = trips_model.part_deck(text, "probes")
+    rest = trips_model.part_deck(text, "rest")
+    changed = [line for line in probes.splitlines() if line not in text.splitlines()]
+    assert changed == ["let probes_only  = 1"]
+    changed = [line for line in rest.splitlines() if line not in text.splitlines()]
+    assert changed == [".param release_phase = 8.25", "let release_phase = 8.25", "let probe_tests  = 0"]
 
 
 @pytest.mark.parametrize("change", [
-    ("let level_tests  = 120", ""),
-    ("let level_tests  = 120", "let level_tests  = 121"),
-    ("let lhi[c] = 0.820 + 0.020*c", "let lhi[c] = 0.820 + 0.025*c"),
-    ("let llo[c] = 0.700 + 0.020*c", "let llo[c] = 0.700 + 0.020*c\nlet llo[c] = 0.700 + 0.020*c"),
+    ("let probes_only  = 0", ""),
+    ("let probe_tests  = 56", "let probe_tests  = 56\nlet probe_tests  = 56"),
+    (".param release_phase = 64.25", ".param release_phase = 64.5"),
 ])
-def test_level_search_fails_on_a_changed_deck(change):
+def test_parts_fail_on_a_changed_deck(change):
     with open(trips_model.DECK) as handle:
-        text = handle.read()
-    assert change[0] in text
+        text = handle.read().replace(change[0], change[1])
     with pytest.raises(MeasurementError):
-        trips_model.level_search(text.replace(change[0], change[1]))
+        for part in trips_model.PARTS:
+            trips_model.part_deck(text, part)
 
 
 def write_deck(folder, body, title="test deck"):
@@ -191,11 +199,6 @@ def test_model_output_with_a_garbled_level_line_fails(tmp_path):
 # ------------------------------------------------------------------------------
 # model instance with given offsets
 # ------------------------------------------------------------------------------
-def search_of_the_deck():
-    with open(trips_model.DECK) as handle:
-        return trips_model.level_search(handle.read())
-
-
 # A mode shift of 1 mV puts each comparator's recorded trip at its own tap, so
 # with no offsets the nominal comparators win their windows on the lower index.
 def instance_levels(tmp_path, offsets):
@@ -203,7 +206,7 @@ def instance_levels(tmp_path, offsets):
     model = dict(model, noise_rms=0.0, mode_shift=1.0)
     taps = model_bench.taps_of(model)
     records = model_bench.run(model, bench, [(1, 2, np.asarray(offsets, dtype=float))], str(tmp_path),
-                              jobs=1, test_mode=True, tone=False, ramp=False, levels=search_of_the_deck())
+                              jobs=1, test_mode=True, tone=False, ramp=False, levels=trips_model.MODEL_SEARCH)
     return trips_model.model_levels(records[0]["levels"]), taps
 
 

@@ -129,7 +129,7 @@ The testbench can also bisect the 15 transition levels on DOUT after calibration
 trips bench does on the transistors (section 7). The searches are interleaved, one test a
 cycle, each level's code is read three rises after its input is held, and every test is
 written with the held level and the code it gave. The brackets and the number of tests are
-read from the trips deck, so the two searches cannot drift apart.
+the trips bench's model search: eight rounds over 60 mV either side of V_k, to 0.47 mV.
 
 `make model` still runs the bench on the placeholder case `tests/cases/model_placeholder.json`,
 outside signoff.
@@ -234,16 +234,24 @@ The trips bench is a command bench (`python3 -m meas.trips_model`) with the same
 as the model bench. It assembles the trips deck from the run's `$SIGNOFF_HEADER`,
 `$SIGNOFF_NETLIST` and the deck body with its includes inlined, writes the same
 `.spiceinit` lines that signoff writes for a deck bench (one thread and the configuration's
-`[spice] init`), links the engine's image into the run folder and runs the deck in one
-ngspice process. The block simulations of section 4 run beside it in a second process, at
-the same corner and seed, so the bench takes two cores for their few minutes and is no
-longer than the deck bench. The trips bench's post measurement then reads the deck's
-output and prints the same figures as before.
+`[spice] init`), links the engine's image into the run folder and runs the deck as two
+ngspice processes on the same netlist, and so the same draw: the deck without its probes
+(reset released after eight cycles) in the run folder, and beside it the probes alone in
+reset, in the folder `probes`. After the probes the block simulations of section 4 run in
+the second process, at the same corner and seed. It files their results under a digest of
+everything that they read (the corner's header, the cells, the array's netlists and the
+code that writes and reads the decks), and the model bench of the same corner and seed
+takes them from there, saying so in its output, in place of simulating them again. The
+trips bench's post measurement then reads the output of both parts and prints the trips
+figures: the probes from the first part, the rest from the second.
 
 The model side runs one instance with this draw's 64 offsets, the trips of the offsets deck
 less their taps (not offsets redrawn at the sigma), and the parameters measured in the same
 run. It calibrates in test mode and drops TEST after the dump, as the trips deck does, and
-its 15 levels are then bisected on DOUT with the deck's brackets and test count (section 5).
+its 15 levels are then bisected on DOUT, eight rounds over 60 mV either side of V_k
+(section 5). The transistors' levels are bracketed by the deck's ramp and bisected inside
+the ramp's step for two rounds, to 0.625 mV. The agreement compares the levels, not the
+searches.
 Each level is placed between the highest held level read low and the lowest read high. The
 bench prints the figures below beside the trips bench's own, and exits non-zero when the
 deck, a block simulation, the post measurement or the instance fails.
@@ -310,3 +318,7 @@ are drawn as independent normal values at the measured sigma, and their mean (5.
 settle with the sampler's own bandwidth, and the DAC lag is left out, because the mode
 shift is bisected on the VIN path only. A decision time runs to the comparator output, so
 the SR latch's delay is left out. The noise is a .noise estimate of the input pair alone.
+The tone's phase follows the simulation time, so an instance's ENOB depends on where it
+runs in its Icarus process. With the instances of tt, seed 1 split over two processes in
+place of one, the ENOB yield was 90.0 % against 90.4 % (`signoff sim` of the model bench,
+2026-12-25), so the model bench in the configuration keeps one process.

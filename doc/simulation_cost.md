@@ -293,6 +293,48 @@ the array's configuration beside them took 2,231 s for its spec part. Its KLayou
 time each, and the decide runs 195 to 237 s of CPU. Every figure of the whole circuit's rows
 was the same as in the run of ba2bc7f. CI stays over its 60 minutes, set by the trips runs.
 
+### Slower machines and a smaller check
+
+The landing check of commit f7145a2 stopped at its limit of 7,200 s (design failure note
+"CI over its time limit on a slower machine"). `.ci/run` on a clean clone of that commit,
+on a machine here whose `make cost` gave 10.85 s a strobed cycle at slow_cold with nothing
+else running (133.2 time points, against 5.18 s on commit 1e4af33 the same morning), took
+9,077 s. The table below gives its parts, from the run folders.
+
+| part                                                        | wall s            |
+|-------------------------------------------------------------|-------------------|
+| full bench (tt)                                             | 3,316             |
+| trips, six runs side by side                                | 6,156 to 6,751    |
+| decide, six runs one after another on the core left free    | 443 to 593 each   |
+| model, six runs after the trips                             | 839 to 975 each   |
+| whole circuit's spec part                                   | 7,522             |
+| whole circuit's faults (12 decide runs and the logic fault) | 1,515             |
+| array's spec part, beside them (six extracted decide runs)  | 4,391             |
+
+The trips deck then lost most of its cycles (the design failure note lists the changes).
+Each trips run is now two ngspice processes on the same netlist, and the table below
+compares them with the whole deck of that CI run at tt, seed 1, in ngspice's own accounting.
+The new runs are `signoff sim` runs of 2026-12-24 and 25 with four to eight simulations
+on the machine.
+
+| run                                              | time points | transient CPU s |
+|--------------------------------------------------|-------------|-----------------|
+| whole deck, CI run of f7145a2                    | 68,855      | 6,423           |
+| rest of the deck (no probes)                     | 41,669      | 3,151           |
+| probes alone, beside it                          | 8,193       | 654             |
+
+The decide bench with eight bisection steps took 250 to 298 s of CPU a run at the three
+corners (`signoff sim`, 2026-12-24, with five to seven simulations on the machine), against
+421 to 573 s in that CI run. That run stopped at 116 ns; the committed deck runs to 121 ns,
+one cycle more, so that the energy with 64 enabled comes from the second steady cycle. The model runs
+take their block simulations from the trips runs, so each is its 500 instances alone
+(334 and 382 s of CPU at tt, seeds 1 and 2, `signoff sim` with two Icarus processes).
+
+Memory bounds the number of simulations side by side. Each ngspice process of these decks
+holds 1.5 to 1.7 GB, and the fourteen that `make check` starts (seven runs of the whole
+circuit's configuration, six second processes of the trips runs and the array's run) take
+about 21 GB of the machine's 24 GB, so the whole circuit's configuration keeps seven cores.
+
 ## 4 Accuracy of the truncation tolerance
 
 The `full` bench was run at tt without mismatch on the same netlists (the tree before the
