@@ -241,8 +241,9 @@ none, and the test or run that covers it.
        (bisected), against 5 mV, and stands in the pending list. The trips runs at every
        corner then showed a spike of 16 to 42 mV on VS during the decision with 64
        strobed (7 to 10 mV with 15), which moves trips by input level and mode, so
-       trip_dump and dnl stand in the pending list with their figures (design failure
-       note on the strobe's spike on VS).
+       trip_dump stands in the pending list with its figures (design failure note on
+       the strobe's spike on VS). The calibrated DNL met its limit at every corner in
+       the CI run of commit d5d9a1b (0.37 to 0.77 LSB, schematic array).
      - ``sampler_timing`` and ``strobe`` benches at every corner. ``trips`` (transition
        levels and the trip dump).
    * - T1

@@ -82,9 +82,7 @@ The table below lists the measured figures. Each names the run that made it and 
 comes from the model, the schematic or the extracted layout. The model figures come from the
 model bench, whose parameters are measured by block simulations at the corner and seed of
 each run (see the model note). "CI" is the run of
-`.ci/run` on a clean clone of commit 33695aa on 2026-12-24 (the clock-gated engine, the
-trips bench as a command bench with the model beside it, and the decide bench with a
-truncation tolerance of 1), and the
+`.ci/run` on a clean clone of commit d5d9a1b on 2026-12-25 (the trips deck in two parts with its levels bisected inside the ramp's steps, the decide bench with eight bisection steps, and the model bench taking the trips runs' block simulations), and the
 other runs are `signoff sim` runs of the bench named.
 Every whole-circuit figure is taken on the array's schematic (see section 5). Figures that
 miss the specification are listed in signoff/pending.
@@ -97,18 +95,18 @@ miss the specification are listed in signoff/pending.
 | power, normal mode, 200 MS/s, ladder included, logic excluded | 1.14 mW on the array's schematic, to which the drawn array's wiring adds | full, tt, CI | schematic |
 | logic power, normal-mode workload, tt | 2.58 mW (budget 0.6 mW), so the macro draws about 3.7 mW (1.14 + 2.58 mW) and misses the specification's 2 mW at typical | flow (`make flow`), commit 35509c1, 2026-12-24 | routed logic, extracted wires |
 | missing codes with mismatch | 0 at every corner and seed on the array's schematic only; the extracted array misses code 15 (section 5) | trips, every corner, seeds 1 and 2, CI | schematic |
-| narrowest code with mismatch | 12.5 and 10.0 mV (tt), 10.0 and 12.5 mV (slow_cold), 5.0 and 12.5 mV (fast_hot) | trips, seeds 1 and 2, CI | schematic |
+| narrowest code with mismatch | 12.5 and 10.0 mV (tt), 10.0 and 12.5 mV (slow_cold), 5.0 and 15.0 mV (fast_hot) | trips, seeds 1 and 2, CI | schematic |
 | calibration time to SDO_EN with mismatch | 90 cycles at every corner and seed | trips, CI | schematic |
-| calibrated DNL | 0.37 and 0.89 LSB (tt), 0.51 and 0.62 LSB (slow_cold), 0.96 and 0.63 LSB (fast_hot) on the array's schematic only; fails with the extracted array, which misses code 15 | trips, seeds 1 and 2, CI | schematic |
-| dumped trip against bisected trip | 1.10 and 0.69 steps (tt), 0.73 and 1.44 (slow_cold), 0.93 and 1.95 (fast_hot) | trips, seeds 1 and 2, CI | schematic |
-| decision time at 5 mV, comparator 0 (bottom tap), worse sign | 0.48 to 1.03 ns | decide, every corner at -40 and 85 C, CI | schematic |
+| calibrated DNL | 0.37 and 0.77 LSB (tt), 0.49 and 0.67 LSB (slow_cold), 0.76 and 0.39 LSB (fast_hot) on the array's schematic only; fails with the extracted array, which misses code 15 | trips, seeds 1 and 2, CI | schematic |
+| dumped trip against bisected trip | 1.15 and 0.74 steps (tt), 0.68 and 1.49 (slow_cold), 0.88 and 2.00 (fast_hot) | trips, seeds 1 and 2, CI | schematic |
+| decision time at 5 mV, comparator 0 (bottom tap), worse sign | 0.48 to 1.02 ns | decide, every corner at -40 and 85 C, CI | schematic |
 | decision time at 5 mV, comparator 63 (top tap), worse sign | 0.29 to 0.55 ns | decide, every corner at -40 and 85 C, CI | schematic |
 | decision time at 5 mV, comparator 0, extracted array | 1.17 and 1.34 ns (tt, 85 and -40 C), 0.89 and 0.96 ns (fast_hot, 85 and -40 C), 1.60 ns (slow_cold, 85 C); wrong side 5 mV below the trip at slow_cold and -40 C | decide in the array's configuration, fourth layout pass, 2026-12-24 | extracted |
 | comparator array area | 704.3 um by 26.7 um, 18,776 um2 (slice 10.58 um by 17.48 um) | venrank_array, signoff run --only drc,lvs,pex, fourth layout pass, 2026-12-24 | layout |
 | comparator offset sigma | 12.2 to 12.9 mV | cmp_offset, every corner, seeds 1 and 2 | schematic |
 | ENOB of at least 3.5 bits near 97 MHz at -0.5 dBFS, share of 500 instances | 90.4 and 91.6 % (tt), 91.4 and 90.2 % (slow_cold), 92.2 and 93.6 % (fast_hot) | model, every corner, seeds 1 and 2, CI | model |
 | calibrated \|DNL\| of at most 0.6 LSB, share of 500 instances (stretch) | 70.0 and 69.8 % (tt), 71.0 and 71.6 % (slow_cold), 66.4 and 67.6 % (fast_hot) | model, every corner, seeds 1 and 2, CI | model |
-| rms of the model's calibrated levels less the transistors', one instance with the draw's own offsets | 0.566 and 0.564 LSB (tt), 0.516 and 0.483 (slow_cold), 0.765 and 0.517 (fast_hot), against 0.15 | trips, seeds 1 and 2, CI (the same as re-read from the trips and model runs of the CI run of commit ba2bc7f's tree) | model against schematic |
+| rms of the model's calibrated levels less the transistors', one instance with the draw's own offsets | 0.579 and 0.559 LSB (tt), 0.523 and 0.489 (slow_cold), 0.743 and 0.595 (fast_hot), against 0.15 | trips, seeds 1 and 2, CI | model against schematic |
 | trip shift after a strong decision of the other sign | 0.26 mV (tt), 0.15 mV (slow_cold), 0.38 mV (fast_hot) | cmp_memory | schematic |
 | kickback charge a decision | 0.19 fC (tt), 0.13 fC (slow_cold), 0.22 fC (fast_hot) | cmp_kick | schematic |
 | ladder T0, T80, step | 0.70249 V, 1.0975 V, 4.938 mV (tt) | ladder, tt | schematic |
@@ -118,13 +116,13 @@ miss the specification are listed in signoff/pending.
 | switch gates off to comparator tails on | 204 ps (tt), 257 ps (slow_cold), 165 ps (fast_hot) | sampler_timing | schematic |
 | VIN and VDAC held levels, difference | 0.65 mV (tt), 0.89 mV (slow_cold), 0.86 mV (fast_hot) | sampler_timing | schematic |
 | 250 MS/s at slow_cold, seed 2 | no missing code, narrowest code 7.5 mV, CAL_FLAG high, 1.13 mW | full250 (`make full250`), 2026-12-23, with the earlier 200 ps time step | schematic |
-| CPU time a strobed cycle, slow_cold | 5.18 s (133.2 time points), idle machine | cost (`make cost`), commit 1e4af33, 2026-12-24 | schematic |
+| CPU time a strobed cycle, slow_cold | 10.85 s (133.2 time points), idle machine of the present kind (5.18 s on the machine of the morning before, commit 1e4af33) | cost (`make cost`), commit f7145a2's tree, 2026-12-24 | schematic |
 
 The block benches at the crossings of supply, process and passives are given in the
 crossings note.
 
 The first plot below gives the DNL of every inner code before and after calibration at the
-corner and seed with the worst calibrated DNL of the CI run (fast_hot, seed 1, schematic
+corner and seed with the worst calibrated DNL of the CI run of commit 33695aa (fast_hot, seed 1, schematic
 array). Before calibration the nominal comparators' dumped trip codes give the DNL at 5 mV
 resolution, and after it the bisected transition levels do. The second gives the ENOB of
 the 500 model instances at the corner and seed with the lowest ENOB yield (slow_cold,

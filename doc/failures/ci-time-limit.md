@@ -53,3 +53,10 @@ fourteen simulations that `make check` runs at its start (seven runs of the whol
 configuration, six trips runs' block simulations beside their decks, and the array's run)
 take about 21 GB of the machine's 24 GB. The whole circuit's configuration therefore keeps
 seven cores and the array's one, although the array's core idles once its runs end.
+
+`.ci/run` on a clean clone of commit d5d9a1b, with these changes, took 6,388 s on the same
+kind of machine on 2026-12-25, with every row and fault passing or failing as before except
+the calibrated DNL,
+which met its limit at every corner (0.37 to 0.77 LSB), since the calibration's recorded
+trips moved between runs (design failure note "Calibrated DNL moved by the scatter of
+recorded trips").
