@@ -56,7 +56,6 @@ seven cores and the array's one, although the array's core idles once its runs e
 
 `.ci/run` on a clean clone of commit d5d9a1b, with these changes, took 6,388 s on the same
 kind of machine on 2026-12-25, with every row and fault passing or failing as before except
-the calibrated DNL,
-which met its limit at every corner (0.37 to 0.77 LSB), since the calibration's recorded
-trips moved between runs (design failure note "Calibrated DNL moved by the scatter of
-recorded trips").
+the calibrated DNL, which met its limit at every corner (0.37 to 0.77 LSB), since the
+calibration's recorded trips moved between runs (design failure note "Calibrated DNL moved
+by the scatter of recorded trips").
