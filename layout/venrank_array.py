@@ -56,6 +56,9 @@ WIDE_GAP = 1540       # from a row's diffusion edge to its channel's first track
 NARROW_GAP = 800      # the same with every gate contact at PAD_A
 LOW_FIRST = 600       # the first track of the low channel, over the VSS rail
 TRACK_HALF = 70       # half the width of a met2 track
+IMPLANT_OVER = 125    # implants reach past a cell's sides: the array's end taps and
+                      # diffusion need 0.125 um of nsdm or psdm round them (nsd.5a,
+                      # psd.5a); between cells the same implant overlaps itself
 
 
 def col(i):
@@ -133,15 +136,15 @@ class Pair:
         pen, x1, x2 = self.pen, self.x0, self.x0 + self.width
         for y, implant in ((0, "psdm"), (self.vdd_y, "nsdm")):
             pen.box("tap", x1, y - 205, x2, y + 205)
-            pen.box(implant, x1, y - 330, x2, y + 330)
+            pen.box(implant, x1 - IMPLANT_OVER, y - 330, x2 + IMPLANT_OVER, y + 330)
             pen.box("li", x1, y - 165, x2, y + 165)
             pen.box("met1", x1, y - 240, x2, y + 240)
             for i in range(round(self.width / PITCH)):
                 x = x1 + col(i)
                 pen.centred("licon", x, y, 85, 85)
                 pen.centred("mcon", x, y, 85, 85)
-        pen.box("nsdm", x1, self.n_outer - 125, x2, self.n_edge + 125)
-        pen.box("psdm", x1, self.p_edge - 125, x2, self.p_top + 125)
+        pen.box("nsdm", x1 - IMPLANT_OVER, self.n_outer - 125, x2 + IMPLANT_OVER, self.n_edge + 125)
+        pen.box("psdm", x1 - IMPLANT_OVER, self.p_edge - 125, x2 + IMPLANT_OVER, self.p_top + 125)
         pen.box("nwell", x1 - 300, self.p_edge - 400, x2 + 300, self.vdd_y + 600)
         for edge, side in ((self.n_edge, 1), (self.p_edge, -1)):
             pen.box("npc", x1, edge + side * 160, x2, edge + side * 1140)
@@ -322,14 +325,14 @@ class Core:
         pen, width = self.pen, SLICE_W
         for y, implant in ((0, "psdm"), (VDD_A, "nsdm")):
             pen.box("tap", 0, y - 205, width, y + 205)
-            pen.box(implant, 0, y - 330, width, y + 330)
+            pen.box(implant, -IMPLANT_OVER, y - 330, width + IMPLANT_OVER, y + 330)
             pen.box("li", 0, y - 165, width, y + 165)
             pen.box("met1", 0, y - 240, width, y + 240)
             for i in range(COLUMNS):
                 pen.centred("licon", col(i), y, 85, 85)
                 pen.centred("mcon", col(i), y, 85, 85)
-        pen.box("nsdm", 0, INPUT_BOTTOM - 125, width, LATCH_TOP + 125)
-        pen.box("psdm", 0, P_BOTTOM - 125, width, P_TOP + 125)
+        pen.box("nsdm", -IMPLANT_OVER, INPUT_BOTTOM - 125, width + IMPLANT_OVER, LATCH_TOP + 125)
+        pen.box("psdm", -IMPLANT_OVER, P_BOTTOM - 125, width + IMPLANT_OVER, P_TOP + 125)
         pen.box("nwell", -300, P_BOTTOM - 400, width + 300, VDD_A + 600)
         pen.box("npc", 0, INPUT_BOTTOM - 540, width, INPUT_BOTTOM - 160)
         pen.box("npc", 0, LATCH_TOP + 160, width, P_BOTTOM - 160)

@@ -140,14 +140,18 @@ comparator at 0.74 V carries about 1 uA and does not decide in time. The compara
 pair size note keeps the sweep of three pair sizes: at slow_cold and -40 C only the chosen
 size decides within 1.5 ns (1.13 ns, against 1.58 ns at 0.84 um by 0.25 um).
 
-The drawn array (704.3 um by 26.7 um, 0.0188 mm2, slices 10.58 um wide) passes DRC and
-LVS. Its latch nodes carry 1.7 fF each, the strobe in a slice 7.2 fF and each strobe
-segment line 54 fF, all extracted. The extracted array meets the 1.5 ns decision time at
-tt and fast_hot, takes 1.60 ns at slow_cold and 85 C, and at slow_cold and -40 C
-comparator 0 is still on the wrong side 5 mV below its trip at the capture. Most of the
-excess at slow_cold lies in the comparator core's own wiring, the latch nodes above all,
-rather than in the strobe tree (design failure note "Extracted array too slow at the
-bottom tap", fourth pass).
+The drawn array (704.3 um by 26.7 um, 0.0188 mm2, slices 10.58 um wide) passes DRC and LVS
+(`signoff run --only drc,lvs,pex`, 2026-12-26). Its implants enclose every diffusion and
+tap by at least 0.125 um, the array's ends included (nsd.5a and psd.5a), which the kit's
+deck that signoff runs does not check: a KLayout run of that enclosure on the generated
+GDS, and of the kit's sky130A.lydrc with its front-end rules switched on, found no
+violation on 2026-12-26; neither run is part of CI. Its latch nodes carry 1.7 fF each, the
+strobe in a slice 7.2 fF and each strobe segment line 54 fF, all extracted. The extracted
+array meets the 1.5 ns decision time at tt and fast_hot, takes 1.60 ns at slow_cold and 85
+C, and at slow_cold and -40 C comparator 0 is still on the wrong side 5 mV below its trip
+at the capture. Most of the excess at slow_cold lies in the comparator core's own wiring,
+the latch nodes above all, rather than in the strobe tree (design failure note "Extracted
+array too slow at the bottom tap", fourth pass).
 
 With the extracted array in the whole circuit, calibration leaves code 15 without a
 comparator and raises CAL_FLAG at every corner, so code 15 is missing and the
