@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import argparse
 import concurrent.futures
+import fcntl
 import os
 import re
 import resource
@@ -223,6 +224,53 @@ def recorded(trips_folder, model_folder, seed, out):
     return figures, notes, found
 
 
+# Memory bounds the simulations that run at once. An ngspice process of the whole
+# circuit or of the array holds 1.7 to 1.9 GB once its netlist of about 2,000 kit
+# transistors is read (a deck of one kit transistor holds 21 MB). make check starts
+# six trips runs, one other bench of the whole circuit and one run of the array,
+# eight processes, so at most three trips runs have their second process (the
+# probes, then the model's block simulations) at once: eleven in all, about 21 GB
+# of the machine's 24 GB. The others wait for a slot. A slot is a lock on a file
+# under the build folder, which the kernel frees if its holder dies.
+SIDE_SLOTS  = 3
+SLOT_FOLDER = os.path.join(ROOT, "build", "trips_side")
+SLOT_POLL_S = 5.0
+
+
+class SideSlot:
+    """One of a fixed number of slots shared by every process of the project."""
+
+    def __init__(self, folder=SLOT_FOLDER, slots=SIDE_SLOTS, poll_s=SLOT_POLL_S):
+        if slots < 1:
+            raise MeasurementError(f"the number of side slots must be at least 1, got {slots}")
+        self.folder, self.slots, self.poll_s = folder, slots, poll_s
+        self.handle = None
+
+    def acquire(self):
+        """Blocks until a slot is free and returns its number."""
+        if self.handle is not None:
+            raise MeasurementError("this side slot is already held")
+        os.makedirs(self.folder, exist_ok=True)
+        while True:
+            for number in range(self.slots):
+                handle = open(os.path.join(self.folder, f"slot{number}.lock"), "a")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                self.handle = handle
+                return number
+            time.sleep(self.poll_s)
+
+    def release(self):
+        if self.handle is None:
+            raise MeasurementError("no side slot is held")
+        fcntl.flock(self.handle, fcntl.LOCK_UN)
+        self.handle.close()
+        self.handle = None
+
+
 def run_part(folder, text, image):
     """Runs one part of the deck in its own folder and returns its checked log."""
     os.makedirs(folder, exist_ok=True)
@@ -237,7 +285,7 @@ def live():
 
     The rest of the deck runs in the run folder. Beside it, one after the other
     in a second process, run the probes (in the folder probes) and the model's
-    block simulations (in the folder blocks).
+    block simulations (in the folder blocks), once a side slot is free.
     """
     header, netlist, folder, vdd, seed = environment()
     search = MODEL_SEARCH
@@ -247,13 +295,21 @@ def live():
 
     probes_folder = os.path.join(folder, PROBES_FOLDER)
     blocks_folder = os.path.join(folder, "blocks")
+    slot = SideSlot()
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    held = pool.submit(slot.acquire)
     probed = pool.submit(run_part, probes_folder, probes, image)
     blocks = pool.submit(model_blocks.measure_shared, blocks_folder, header, netlist, vdd)
+    freed = pool.submit(slot.release)
     status = process.wait()
     log.close()
 
     figures, notes, found, failed = {}, [], {}, []
+    for step, future in (("taking", held), ("freeing", freed)):
+        try:
+            future.result()
+        except (MeasurementError, OSError) as error:
+            failed.append(f"side slot, {step}: {error}")
     try:
         probed.result()
     except (MeasurementError, OSError) as error:

@@ -225,3 +225,56 @@ def test_model_instance_levels_follow_an_offset(tmp_path):
     ideal = np.array([taps[8 + 4 * code] for code in range(1, 16)])
     assert levels[0] - ideal[0] == pytest.approx(0.003, abs=0.5e-3)
     assert np.max(np.abs(levels[1:] - ideal[1:])) < 0.5e-3
+
+
+# ------------------------------------------------------------------------------
+# side slots
+# ------------------------------------------------------------------------------
+def test_side_slots_bound_the_processes_at_once(tmp_path):
+    import threading
+    import time
+
+    slots, users = 2, 6
+    lock, state = threading.Lock(), {"now": 0, "most": 0, "done": 0}
+
+    def user():
+        slot = trips_model.SideSlot(str(tmp_path), slots, poll_s=0.01)
+        number = slot.acquire()
+        assert 0 <= number < slots
+        with lock:
+            state["now"] += 1
+            state["most"] = max(state["most"], state["now"])
+        time.sleep(0.05)
+        with lock:
+            state["now"] -= 1
+            state["done"] += 1
+        slot.release()
+
+    threads = [threading.Thread(target=user) for _ in range(users)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join(30)
+    assert state["done"] == users
+    assert state["most"] == slots
+
+
+def test_side_slot_is_freed_for_the_next_holder(tmp_path):
+    first = trips_model.SideSlot(str(tmp_path), 1, poll_s=0.01)
+    second = trips_model.SideSlot(str(tmp_path), 1, poll_s=0.01)
+    assert first.acquire() == 0
+    first.release()
+    assert second.acquire() == 0
+    second.release()
+
+
+def test_side_slot_misuse_fails(tmp_path):
+    slot = trips_model.SideSlot(str(tmp_path), 1, poll_s=0.01)
+    with pytest.raises(MeasurementError):
+        slot.release()
+    slot.acquire()
+    with pytest.raises(MeasurementError):
+        slot.acquire()
+    slot.release()
+    with pytest.raises(MeasurementError):
+        trips_model.SideSlot(str(tmp_path), 0)
