@@ -196,7 +196,10 @@ none, and the test or run that covers it.
      - One trips run carries every corner row. The slice lost six devices, the engine's
        output delay rose to 200 ps and trtol returned to 7, which brought a strobed cycle
        at slow_cold from 8.8 to 3.5 s. The sampler mux, the later strobe and the dp and dn
-       precharge raised it again to 7.8 s, over the 5 s budget, and the CI time follows.
+       precharge raised it again: ``make cost`` gives 4.29 s on the schematic array on the
+       machine of 2026-12-26 and 10.85 s on a slower one of 2026-12-24, and the budget of
+       5 s with the extracted array is not measured. CI took 2,815 s on the first machine
+       (commit a10babe) and 6,388 s on the second (commit d5d9a1b).
      - ``cost`` bench (``make cost``) and the simulation cost note.
    * - L3
      - The documents called the comparators minimum-size while the pair is seven times

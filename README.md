@@ -44,7 +44,7 @@ The table below lists the main measured figures. Each names the run that made it
 whether it comes from the model, the schematic or the extracted layout. The model figures come from the
 model bench, whose parameters are measured by block simulations at the corner and seed of
 each run (see the model note). "CI" is
-the run of `.ci/run` on a clean clone of commit d5d9a1b on 2026-12-25 (the trips deck in two parts with its levels bisected inside the ramp's steps, the decide bench with eight bisection steps, and the model bench taking the trips runs' block simulations),
+the run of `.ci/run` on a clean clone of commit d5d9a1b on 2026-12-25 (the trips deck in two parts with its levels bisected inside the ramp's steps, the decide bench with eight bisection steps, and the model bench taking the trips runs' block simulations), whose figures the run on a clean clone of commit a10babe on 2026-12-26 repeated to the last printed digit,
 and the other runs are `signoff sim` runs of the bench named. Every whole-circuit
 figure is taken on the array's schematic (see the limitations in the datasheet).
 
@@ -74,8 +74,10 @@ benches at the crossings of supply, process and passives.
 
 Two commands set everything up. `make` builds the logic and runs the whole circuit at the
 typical corner. `make check` runs what CI runs: the pytest suite of the measurement code,
-the array's layout, then `signoff run` on every configuration in `signoff/`. Other targets
-run what CI does not.
+the array's layout, then `signoff run` on every configuration in `signoff/`. It is sized
+for eight cores and 24 GB: it holds at most eleven simulations at once, each of 1.7 to 1.9
+GB (design failure note "CI out of memory at its start"). Other targets run what CI does
+not.
 
 | target | runs |
 |---|---|

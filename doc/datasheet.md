@@ -82,7 +82,7 @@ The table below lists the measured figures. Each names the run that made it and 
 comes from the model, the schematic or the extracted layout. The model figures come from the
 model bench, whose parameters are measured by block simulations at the corner and seed of
 each run (see the model note). "CI" is the run of
-`.ci/run` on a clean clone of commit d5d9a1b on 2026-12-25 (the trips deck in two parts with its levels bisected inside the ramp's steps, the decide bench with eight bisection steps, and the model bench taking the trips runs' block simulations), and the
+`.ci/run` on a clean clone of commit d5d9a1b on 2026-12-25 (the trips deck in two parts with its levels bisected inside the ramp's steps, the decide bench with eight bisection steps, and the model bench taking the trips runs' block simulations), whose figures the run on a clean clone of commit a10babe on 2026-12-26 repeated to the last printed digit, and the
 other runs are `signoff sim` runs of the bench named.
 Every whole-circuit figure is taken on the array's schematic (see section 5). Figures that
 miss the specification are listed in signoff/pending.

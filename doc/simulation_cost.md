@@ -330,10 +330,12 @@ one cycle more, so that the energy with 64 enabled comes from the second steady 
 take their block simulations from the trips runs, so each is its 500 instances alone
 (334 and 382 s of CPU at tt, seeds 1 and 2, `signoff sim` with two Icarus processes).
 
-Memory bounds the number of simulations side by side. Each ngspice process of these decks
-holds 1.5 to 1.7 GB, and the fourteen that `make check` starts (seven runs of the whole
-circuit's configuration, six second processes of the trips runs and the array's run) take
-about 21 GB of the machine's 24 GB, so the whole circuit's configuration keeps seven cores.
+Memory bounds the number of simulations side by side. An ngspice process of the whole
+circuit or of the array holds 1.7 to 1.9 GB once its netlist is read (design failure note
+"CI out of memory at its start"). `make check` runs seven simulations of the whole
+circuit's configuration and one of the array's, and at most three trips runs have their
+second process at once (the side slots of the trips bench): eleven, about 21 GB of the
+machine's 24 GB.
 
 `.ci/run` on a clean clone of commit d5d9a1b with an empty HOME took 6,388 s (106.5
 minutes, 43,330 s of user CPU) on 2026-12-25 on the same kind of machine, against the limit
@@ -341,9 +343,29 @@ of 7,200 s. The whole circuit's spec part took 5,343 s and its faults 1,014 s, a
 array's configuration beside them took 3,544 s for its spec part. Each trips run took
 4,673 to 4,788 s of wall time, with 4,595 to 4,708 s of transient CPU for the deck without
 its probes (41,920 to 43,066 time points) and 1,363 to 1,537 s for the probes beside it.
-At the start fourteen ngspice processes left 165 MB of the 24 GB free, with no process
-killed. The planted comparator faults ran four decide runs at a time, so the faults part
+Fourteen ngspice processes ran at the start, as the side slots did not exist yet. The planted comparator faults ran four decide runs at a time, so the faults part
 took 1,014 s. CI stays over its 60 minutes, and within the 7,200 s limit by about 800 s.
+
+### Memory and the run of commit a10babe
+
+`make cost` on commit a10babe's tree on 2026-12-26, with nothing else running, gave 4.29 s
+and 133.2 time points a strobed cycle at slow_cold (schematic array) on a machine that
+reports an AMD EPYC of family 25, model 1, against 10.85 s on the machine of the run of
+d5d9a1b and 5.18 s on commit 1e4af33. The budget of 5 s is set with the extracted array,
+which is not in the whole circuit, so it stays unmeasured.
+
+`.ci/run` on a clean clone of commit a10babe, in which at most three trips runs have their
+second process at once, took 2,815 s with an empty HOME on that machine on 2026-12-26, and
+every figure was that of the run of d5d9a1b. The whole circuit's spec part took 2,372 s
+and its faults 430 s; the array's configuration beside them took 1,750 s for its spec part
+and 653 s for its KLayout DRC. The trips runs took 2,098 to 2,183 s of wall time, with
+2,081 to 2,161 s of transient CPU for the deck without its probes (41,920 to 43,066 time
+points, as in the run of d5d9a1b) and 480 to 537 s for the probes, so 2,569 to 2,694 s for
+the two processes of a run. The second three trips runs started their probes 780 to 860 s
+after the first three, once those had freed their side slots. The model runs took 146 to
+150 s each. At most eleven ngspice processes ran at once, holding 19.0 GB, and the memory
+available never fell below 4.98 GB. The times are not comparable with the run of d5d9a1b,
+whose machine took 2.5 times as long for a cycle in `make cost`.
 
 ## 4 Accuracy of the truncation tolerance
 

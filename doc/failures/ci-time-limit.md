@@ -46,13 +46,10 @@ dropped (see the simulation cost record, section 3):
 - The model bench takes the block simulations that the trips run of the same corner and
   seed filed under a digest of their inputs, in place of simulating them again.
 
-Each ngspice process holds 1.5 to 1.7 GB of memory (resident size of the decide and trips
-decks, read with ps on 2026-12-24), about as much for the array alone as for the whole
-circuit, so most of it is the kit's model library. The
-fourteen simulations that `make check` runs at its start (seven runs of the whole circuit's
-configuration, six trips runs' block simulations beside their decks, and the array's run)
-take about 21 GB of the machine's 24 GB. The whole circuit's configuration therefore keeps
-seven cores and the array's one, although the array's core idles once its runs end.
+An ngspice process of the whole circuit or of the array holds 1.7 to 1.9 GB, so memory, as
+well as the eight cores, bounds the simulations that run at once (design failure note "CI
+out of memory at its start"). The whole circuit's configuration keeps seven cores and the
+array's one, although the array's core idles once its runs end.
 
 `.ci/run` on a clean clone of commit d5d9a1b, with these changes, took 6,388 s on the same
 kind of machine on 2026-12-25, with every row and fault passing or failing as before except
