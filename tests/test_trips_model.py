@@ -4,6 +4,8 @@
 import math
 import os
 import random
+import threading
+import time
 
 import numpy as np
 import pytest
@@ -231,17 +233,14 @@ def test_model_instance_levels_follow_an_offset(tmp_path):
 # side slots
 # ------------------------------------------------------------------------------
 def test_side_slots_bound_the_processes_at_once(tmp_path):
-    import threading
-    import time
-
     slots, users = 2, 6
-    lock, state = threading.Lock(), {"now": 0, "most": 0, "done": 0}
+    lock, state, numbers = threading.Lock(), {"now": 0, "most": 0, "done": 0}, []
 
     def user():
         slot = trips_model.SideSlot(str(tmp_path), slots, poll_s=0.01)
         number = slot.acquire()
-        assert 0 <= number < slots
         with lock:
+            numbers.append(number)
             state["now"] += 1
             state["most"] = max(state["most"], state["now"])
         time.sleep(0.05)
@@ -257,6 +256,7 @@ def test_side_slots_bound_the_processes_at_once(tmp_path):
         thread.join(30)
     assert state["done"] == users
     assert state["most"] == slots
+    assert sorted(set(numbers)) == list(range(slots))
 
 
 def test_side_slot_is_freed_for_the_next_holder(tmp_path):

@@ -340,11 +340,12 @@ machine's 24 GB.
 `.ci/run` on a clean clone of commit d5d9a1b with an empty HOME took 6,388 s (106.5
 minutes, 43,330 s of user CPU) on 2026-12-25 on the same kind of machine, against the limit
 of 7,200 s. The whole circuit's spec part took 5,343 s and its faults 1,014 s, and the
-array's configuration beside them took 3,544 s for its spec part. Each trips run took
-4,673 to 4,788 s of wall time, with 4,595 to 4,708 s of transient CPU for the deck without
-its probes (41,920 to 43,066 time points) and 1,363 to 1,537 s for the probes beside it.
-Fourteen ngspice processes ran at the start, as the side slots did not exist yet. The planted comparator faults ran four decide runs at a time, so the faults part
-took 1,014 s. CI stays over its 60 minutes, and within the 7,200 s limit by about 800 s.
+array's configuration beside them took 3,544 s for its spec part. Each trips run took 4,673
+to 4,788 s of wall time, with 4,595 to 4,708 s of transient CPU for the deck without its
+probes (41,920 to 43,066 time points) and 1,363 to 1,537 s for the probes beside it.
+Fourteen ngspice processes ran at the start, as the side slots did not exist yet. The
+planted comparator faults ran four decide runs at a time, so the faults part took 1,014 s.
+CI stays over its 60 minutes, and within the 7,200 s limit by about 800 s.
 
 ### Memory and the run of commit a10babe
 
